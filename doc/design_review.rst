@@ -1,0 +1,137 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst -- findings of the plan reviews and what covers them
+.. ------------------------------------------------------------------------------
+
+====================
+bobpga design review
+====================
+
+1. Plan review
+==============
+
+The plan was read by reviewers who had no part in it. They worked concrete cases
+through it by hand, recomputed its budgets and reported only faults that they could
+show. No circuit was simulated in the review. The plan was then fixed, and each
+finding below is covered by a bench or a run of the project.
+
+The following table lists the findings with their severity, the fix and the bench or
+run that covers them. Status gives the last result of that bench on the schematic;
+the figures are those of ``signoff run signoff/bobpga.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - A constant-gm reference lets the tail current fall by a third at slow, so the
+       single G2 unit at 7/1 runs out of linear range (IM3 near -38 dBc).
+     - row fails
+     - Tail current held constant over temperature by a PTAT plus CTAT reference;
+       degenerated pair.
+     - im3 row at every corner; unit bench prints the tail current
+     - met at tt, slow and fast
+   * - 2
+     - Output capacitance at 7/1 with every load drain and six idle G2 gates on the
+       outputs: 0.5 to 0.8 pF, so the bandwidth falls below 20 MHz at slow.
+     - row fails
+     - Cout budgeted per unit with idle units included; shared drain fingers. The unit
+       bench gives 334 to 393 fF at 7/1 before wiring, so the idle input gates stay
+       connected.
+     - bandwidth row at every corner; unit bench prints Cout
+     - met at tt, slow and fast
+   * - 3
+     - Degeneration divides gm and the pair's output conductance alike, so an
+       uncascoded pair leaves about 1 dB of gain error at 7/1.
+     - row fails
+     - Cascoded pair; bleeders below the cascode; a weak cross-coupled pair per unit
+       that cancels most of the remaining conductance.
+     - gain row at every corner; unit bench prints g / Gmu
+     - met at tt and slow, missed at fast
+   * - 4
+     - One injector pair for the whole output must change its current 7:1 with the
+       code, so the output common mode moves 55 to 85 mV.
+     - block fails its window
+     - An injector pair in every unit for 12 % of its current.
+     - stability row at 1/1 and 7/7; function bench prints the common-mode error
+     - met at tt, slow and fast
+   * - 5
+     - Load headroom at 85 C and 1.08 V, a crossing that CI does not run.
+     - row fails at a crossing
+     - Constant-current bias; vocm at the centre of the window measured at slow and at
+       85 C, 1.08 V.
+     - ``make crossings``
+     - not yet run
+   * - 6
+     - A code step charges idle gates from the bias lines, and minimum-length switches
+       passing 0.5 V are off at slow, so the units stay off for 1 to 1.5 us.
+     - rows at risk
+     - Line drivers, decoupling of ten times the largest group on vbn, vbp and vcas,
+       L=0.5u switches.
+     - function row (1 us per code step); startup row
+     - met at tt and slow, function missed at fast
+   * - 7
+     - Bandwidth bought with current alone passes 1.1 mW.
+     - row fails if repaired by current
+     - Always-connected capacitance reduced first; 50 uA per unit.
+     - power row
+     - met at tt
+   * - 8
+     - A start-up that senses an inverter threshold never releases a long-channel
+       reference.
+     - block fails
+     - Start-up compares the core current against a weak fixed sink.
+     - startup row; bias bench prints the start-up branch current
+     - met at tt, slow and fast
+
+2. Second review
+================
+
+A second reading of the plan and the specification found two more cases. Both held
+for the plan and are kept here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 9
+     - Start-up timed to the run's own final value passes a dead reference, whose
+       final tail current is leakage and whose outputs float at a constant level. No
+       bench measured gain after a supply ramp.
+     - row passes wrongly
+     - Start-up is timed to fixed targets: output common mode within 15 mV of vocm and
+       the tail current of a G1 unit within 15 % of 25 uA, and a window that ends
+       outside them reads 1000 us. The function bench starts with a 1 us supply ramp
+       at pd low and measures gain after it.
+     - startup and function rows; test cases ``startup_dead_bias``,
+       ``startup_ramp_last`` and ``startup_pd_last``
+     - met at tt, slow and fast
+   * - 10
+     - vcp is the control node of the common-mode loop. Decoupling it like a bias
+       line would lower its pole to about 15 MHz and the phase margin to about 35
+       degrees at 7/7.
+     - row fails
+     - vcp has no decoupling. The total capacitance on vcp must stay below 1.9 pF
+       for 55 degrees at 7/7, from the cmfb bench at fast with 4.2 uA injectors. The
+       loop restores vcp after a code change.
+     - stability row at 7/7; cmfb bench
+     - met at tt, slow and fast
+
+3. Changes after the review
+===========================
+
+The unit now carries bleeders below its cascodes and a cross-coupled pair that
+cancels output conductance, and the load carries 66 % of the tail current instead of
+88 %. These changes were made from unit-bench results (see the design notes) and
+have not had a review of their own.

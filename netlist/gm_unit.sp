@@ -1,0 +1,74 @@
+* ------------------------------------------------------------------------------
+* gm_unit.sp -- degenerated cascoded transconductor unit
+* ------------------------------------------------------------------------------
+.subckt gm_unit outp outn inp inn en vbn vbp vcp vcas vdd vss
+
+* enable inverter
+XMEN  enb en  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMEP  enb en  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
+
+* tails, one per source
+XMT1  sp  tg  vss vss sg13_lv_nmos w=8u   l=1u    ng=2 as=2.32p  ad=1.92p  ps=17.2u pd=0.96u  ; L=1u, W for 0.15 V VDSAT under a 0.3 V source
+XMT2  sn  tg  vss vss sg13_lv_nmos w=8u   l=1u    ng=2 as=2.32p  ad=1.92p  ps=17.2u pd=0.96u  ; same device as the bias replica on vbn
+
+* degeneration
+XRD   sp  sn  vss rppd w=2u l=14u b=0                                                          ; 1.8 kohm, T = n gm Rd / 2 near 0.4
+
+* input pair
+XM1   dn  gp  sp  vss sg13_lv_nmos w=6u   l=0.5u  ng=2 as=1.74p  ad=1.44p  ps=13.2u pd=0.96u  ; gm/ID 13 typical, below 20 at slow
+XM2   dp  gn  sn  vss sg13_lv_nmos w=6u   l=0.5u  ng=2 as=1.74p  ad=1.44p  ps=13.2u pd=0.96u  ; small W keeps VGS, the stack's room, at hot corners
+
+* cascodes
+XM3   outn vcas dn vss sg13_lv_nmos w=8u  l=1u    ng=2 as=2.32p  ad=1.92p  ps=17.2u pd=0.96u  ; L=1u for gm ro near 20 at 0.15 V VDS
+XM4   outp vcas dp vss sg13_lv_nmos w=8u  l=1u    ng=2 as=2.32p  ad=1.92p  ps=17.2u pd=0.96u  ; shared drain finger keeps the output small
+
+* bleeders into the cascode sources
+* A quarter of the PMOS current enters below the cascodes, so the loads carry less and
+* add less conductance, and the cascode shields the bleeders' own. More bleed would cut
+* the cascode off at the peak of the G2 signal current (11 uA at 7/1).
+XM9   dp  lg  vdd vdd sg13_lv_pmos w=6u   l=2u    ng=2 as=1.74p  ad=1.44p  ps=13.2u pd=0.96u  ; a third of the load W on the same gate, 5.5 uA
+XM10  dn  lg  vdd vdd sg13_lv_pmos w=6u   l=2u    ng=2 as=1.74p  ad=1.44p  ps=13.2u pd=0.96u
+
+* loads
+XM5   outp lg vdd vdd sg13_lv_pmos w=18u  l=2u    ng=6 as=4.62p  ad=4.32p  ps=15.1u pd=2.88u  ; L=2u for output resistance, W for 0.2 V overdrive at 16.5 uA
+XM6   outn lg vdd vdd sg13_lv_pmos w=18u  l=2u    ng=6 as=4.62p  ad=4.32p  ps=15.1u pd=2.88u
+
+* common-mode injectors
+XM7   outp cg vdd vdd sg13_lv_pmos w=2u   l=3u    ng=1 as=0.58p  ad=0.58p  ps=4.58u pd=4.58u  ; 3 uA, L=3u for output resistance at 0.3 V VSD
+XM8   outn cg vdd vdd sg13_lv_pmos w=2u   l=3u    ng=1 as=0.58p  ad=0.58p  ps=4.58u pd=4.58u  ; 6 um2 of gate, so vcp stays light
+
+* output conductance cancellation
+* A weak cross-coupled pair gives -gm/2 per side, about 1.5 uS, against the 1.4 to
+* 2.2 uS of loads, injectors and cascodes. It scales with the code like the error it
+* cancels and stays far below Gmu, so the output stays stable.
+XMX1  outp outn sx vss sg13_lv_nmos w=0.5u l=1u   ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  ; weak inversion at 70 nA
+XMX2  outn outp sx vss sg13_lv_nmos w=0.5u l=1u   ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMXT  sx  tg  vss vss sg13_lv_nmos w=0.3u l=12u   ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; 140 nA, 1/180 of a tail on the same gate
+
+* input gate switches
+* An idle pair with its gates on live inputs carries the leakage of its tails from the
+* output through its cascode, which is 2.3 uS per idle G2 unit at fast. Its gates are
+* therefore held at vss. The PMOS sets the on-resistance, 3 kohm, whose noise at 7/1
+* is averaged over seven G1 units.
+XS9   gp  enb inp vdd sg13_lv_pmos w=3u   l=0.13u ng=1 as=0.87p  ad=0.87p  ps=6.58u pd=6.58u  ; 0.3 V overdrive at 0.71 V and slow
+XS10  gp  en  inp vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
+XS11  gp  enb vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
+XS12  gn  enb inn vdd sg13_lv_pmos w=3u   l=0.13u ng=1 as=0.87p  ad=0.87p  ps=6.58u pd=6.58u
+XS13  gn  en  inn vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
+XS14  gn  enb vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
+
+* tail gate switches
+XS1   tg  en  vbn vss sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u  ; vbn is below 0.45 V, so an NMOS alone passes it
+XS2   tg  enb vss vss sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
+
+* load gate switches
+XS3   lg  en  vbp vss sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u  ; L=0.5u, both halves still conduct 0.55 V at slow
+XS4   lg  enb vbp vdd sg13_lv_pmos w=1u   l=0.5u  ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
+XS5   lg  en  vdd vdd sg13_lv_pmos w=1u   l=0.5u  ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
+
+* injector gate switches
+XS6   cg  en  vcp vss sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
+XS7   cg  enb vcp vdd sg13_lv_pmos w=1u   l=0.5u  ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
+XS8   cg  en  vdd vdd sg13_lv_pmos w=1u   l=0.5u  ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
+
+.ends gm_unit
