@@ -7,7 +7,7 @@ BENCHES   := function gain bandwidth im3 noise offset power stability startup un
 CORNERS_X := ss_hot_low ff_hot_low ff_cold ss_res_bcs ff_res_wcs
 RECORD    := build/crossings/record.txt
 
-.PHONY: main tests unit crossings signoff
+.PHONY: main tests unit crossings signoff FORCE
 
 # whole amplifier through power-up, code changes and shutdown, typical corner
 main:
@@ -24,20 +24,25 @@ unit:
 	signoff sim $(CONFIG) unit --corner slow --at temp=85 --at vdd=1.08
 	signoff sim $(CONFIG) unit --corner fast --at vdd=1.08
 
-# every bench once at each crossing; misses and errors are recorded, not stopped on
-crossings:
-	@mkdir -p $(dir $(RECORD))
-	@echo "crossings run of $$(git describe --always --dirty 2>/dev/null)" > $(RECORD)
-	@for corner in $(CORNERS_X); do \
-	  for bench in $(BENCHES); do \
-	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 > $(RECORD).one 2>&1; \
-	    echo "== $$bench at $$corner, exit $$?" >> $(RECORD); \
-	    grep -E "^(row|$$bench )|rror|Not a sign-off" $(RECORD).one >> $(RECORD); \
-	  done; \
-	done
-	@rm -f $(RECORD).one
-	@grep -c "missed" $(RECORD) | xargs echo "rows missed at the crossings:"
+# every bench once at each crossing, benches side by side (make -j); misses and errors
+# are recorded, not stopped on
+crossings: $(BENCHES:%=build/crossings/%.txt)
+	@cat $^ > $(RECORD)
+	@echo "rows missed at the crossings: $$(grep -c ', missed' $(RECORD))"
+	@echo "runs that exited non-zero (a missed row or an error): $$(grep -c 'exit [1-9]' $(RECORD))"
 	@echo "record in $(RECORD)"
+
+build/crossings/%.txt: FORCE
+	@mkdir -p $(dir $@)
+	@: > $@
+	@for corner in $(CORNERS_X); do \
+	  signoff sim $(CROSSINGS) $* --corner $$corner --samples 0 > $@.log 2>&1; \
+	  echo "== $* at $$corner, exit $$?" >> $@; \
+	  grep -E "^(row|$* )|rror" $@.log >> $@; \
+	done
+	@rm -f $@.log
+
+FORCE:
 
 # the whole sign-off, as CI runs it
 signoff:

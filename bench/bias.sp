@@ -1,31 +1,30 @@
-bias block testbench
-* ============================================================================
-* bias.sp  bias lines, start-up, shutdown and recovery
-* ============================================================================
+* ------------------------------------------------------------------------------
+* bias.sp -- bias lines, start-up, shutdown and recovery
+* ------------------------------------------------------------------------------
 .include bench/vocm.inc
 .include netlist/bias.sp
 
 .option method=gear reltol=1e-4
 
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * supplies and stimulus
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 vdd   vdd  0 pwl(0 0 1u {vdd})
 vpd   pd   0 pwl(0 0 8u 0 8.01u {vdd} 10u {vdd} 10.01u 0)
 vocm  vocm 0 {vocm}
 
 xdut vbn vbp vcas vocm pd vdd 0 bias
 
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * line loads (28 units)
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 cloadn vbn  0   1.4p
 cloadp vbp  vdd 10.36p
 cloadc vcas 0   0.28p
 
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * tail probe and unit half stack with its drain at vocm
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 xtail  taildrain vbn 0 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=0.58u
 vtail  taildrain 0 0.3
 xstail stacktail  vbn  0         0 sg13_lv_nmos w=8u l=1u   ng=2 as=2.32p ad=1.16p ps=17.16u pd=0.58u
@@ -33,9 +32,9 @@ xspair stackpair  vocm stacktail 0 sg13_lv_nmos w=8u l=0.5u ng=2 as=2.32p ad=1.1
 xscasc stackout   vcas stackpair 0 sg13_lv_nmos w=8u l=1u   ng=2 as=2.32p ad=1.16p ps=17.16u pd=0.58u
 vstack stackout 0 {vocm}
 
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * four-unit group switched onto the lines at 18 us
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 .model groupswitch sw vt=0.5 vh=0.05 ron=10 roff=1e12
 vgroup   connect   0 pwl(0 0 18u 0 18.001u 1)
 vprechg  precharge 0 pwl(0 1 17.99u 1 17.991u 0)

@@ -1,8 +1,6 @@
-cmfb block testbench
-* ---------------------------------------------------------------------------
-* cmfb.sp  common-mode loop at codes 1/1 and 7/7
-* ---------------------------------------------------------------------------
-
+* ------------------------------------------------------------------------------
+* cmfb.sp -- common-mode loop at codes 1/1 and 7/7
+* ------------------------------------------------------------------------------
 .include netlist/cmfb.sp
 
 .include bench/vocm.inc
@@ -14,9 +12,9 @@ cmfb block testbench
 .param cvcp  = 0
 .param pdon  = 0
 
-* ===========================================================================
+* ------------------------------------------------------------------------------
 * supplies and stimulus
-* ===========================================================================
+* ------------------------------------------------------------------------------
 vdd   vdd   0     {vdd}
 vdc1  vdd1  0     {vdd}
 vdc7  vdd7  0     {vdd}
@@ -25,9 +23,9 @@ vret  ret   0     {vocm}
 vpd   pdin  0     pwl(0 {pdon*vdd} 0.5u {pdon*vdd} 0.51u 0)
 rpd   pdin  pd    1k
 
-* ===========================================================================
+* ------------------------------------------------------------------------------
 * loop at code 1/1 (two injectors per side)
-* ===========================================================================
+* ------------------------------------------------------------------------------
 
 * tail reference
 ibn1  vdd   vbn1  25u
@@ -57,9 +55,9 @@ cp1   outp1 0     {cload}
 cn1   outn1 0     {cload}
 idf1  outn1 outp1 dc {2*gunit*idiff} sin(0 {0.47u*itone} 1meg 8u)
 
-* ===========================================================================
+* ------------------------------------------------------------------------------
 * loop at code 7/7 (fourteen injectors per side)
-* ===========================================================================
+* ------------------------------------------------------------------------------
 
 * tail reference
 ibn7  vdd   vbn7  25u
@@ -112,9 +110,9 @@ cp7   outp7 0     {cload}
 cn7   outn7 0     {cload}
 idf7  outn7 outp7 dc {14*gunit*idiff} sin(0 {1.6u*itone} 1meg 8u)
 
-* ===========================================================================
+* ------------------------------------------------------------------------------
 * analyses
-* ===========================================================================
+* ------------------------------------------------------------------------------
 .option method=gear reltol=1e-4
 .save v(outp1) v(outn1) v(vcpd1) v(gate1) i(vpr1) i(vdc1)
 .save v(outp7) v(outn7) v(vcpd7) v(gate7) i(vpr7) i(vdc7) v(vocm) v(ret)

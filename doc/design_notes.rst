@@ -78,8 +78,8 @@ after a code change. The following fixes were made instead:
   about 0.5 uS.
 - The injectors are W=2u L=3u instead of W=1u L=2u. Their conductance at 85 C and
   1.08 V fell from 0.91 to 0.54 uS.
-- A weak cross-coupled NMOS pair per unit, on a 110 nA tail from the unit's own tail
-  gate, gives about -1.2 uS per side. It scales with the code as the error does.
+- A weak cross-coupled NMOS pair per unit, on a tail of about 0.1 uA from the unit's own
+  tail gate, gives about -1 uS per side. It scales with the code as the error does.
 
 These changes brought g / Gmu at tt from 1.22 % to -0.15 %. A wider L=2u cascode
 was tried as well and rejected. It put a pole near 250 MHz at the cascode source (an
@@ -92,12 +92,15 @@ through a review of their own.
 2.2 Cascode cut-off at the G2 signal peak
 -----------------------------------------
 
+The runs of this section and the next two were made on the schematic.
+
+
 With two thirds of the PMOS current in the bleeders, the cascode of a unit carried
 only 10 uA, while the single G2 unit at 7/1 swings its pair current by about 11 uA
-at the peak of the two tones. The cascode cut off at the peak. The im3 bench at slow
-gave -34.4 dBc at 50 mV per tone and -73 dBc at 25 mV, a jump that only a hard limit
-gives. The bleeders were cut to 5.5 uA per side (W=6u), and the loads widened to
-W=18u for 16.5 uA. IM3 at slow went to -57 dBc on that unit, and the cancelling pair
+at the peak of the two tones. The cascode cut off at the peak. ngspice runs of
+``bench/im3.sp`` at slow gave -34.4 dBc at 50 mV per tone and -73 dBc at 25 mV, a jump
+that only a hard limit gives. The bleeders were cut to 5.5 uA per side (W=6u), and the loads widened to
+W=18u for 16.5 uA. IM3 at slow went to -57 dBc on that unit in the same bench, and the cancelling pair
 was strengthened (tail L=12u) to make up the conductance of the wider loads.
 
 2.3 No room for pair and cascode at fast
@@ -114,8 +117,8 @@ margins of the plan at fast and at 85 C, 1.08 V, as the table of section 1 shows
 2.4 Leakage of idle units at fast
 ---------------------------------
 
-With the pair's gates left on live inputs, the gain at fast read -0.79 dB at 7/1 and
-+0.48 dB at 1/7, while the unit bench predicted -0.25 dB. An idle G2 unit presented
+With the pair's gates left on live inputs, ngspice runs of ``bench/gain.sp`` at fast
+read -0.79 dB at 7/1 and +0.48 dB at 1/7, while the unit bench predicted -0.25 dB. An idle G2 unit presented
 2.3 uS at fast against 0.08 uS at tt. At 85 C the tails leak with their gates at
 vss, and the idle pair carries that leakage from the output through its cascode, so
 it still has a small transconductance. Idle G1 units likewise add to the input
@@ -151,3 +154,56 @@ built yet.
 - ngspice's ``pow()`` loses the sign of a negative base, so a stand-in written with
   it had no odd distortion. The stand-in now multiplies out its cubic term.
 - ``sgn`` is an ngspice function, so it cannot be a parameter name.
+- A one-resistor .noise deck gave 5.53 nV/rtHz for the 1.84 kohm rppd degeneration
+  resistor, which is its 4kTR, so the kit's poly resistor does make noise in .noise.
+
+3. Open budgets
+===============
+
+These figures miss a design target of the plan but no row of the specification. All
+are from the schematic.
+
+- The output common-mode error in the function bench of ``signoff run
+  signoff/bobpga.toml`` (schematic) at slow is 18.1 mV after the supply ramp at 1/1, against a target of 15 mV. It is 10.3 mV at tt and 6.9 mV at fast. The
+  sense pairs of cmfb have a systematic offset that follows the NMOS threshold, about
+  +5.5 mV at slow in the cmfb bench, and the loop has about 40 dB of DC gain.
+- In the cmfb bench at ss 85 C and 1.08 V, the loop settles in 1.04 us at 7/7 against
+  a target of 1 us. The slow part comes from the R and C that set the loop's zero.
+- vbn and vcas can source only their own bias currents, 12.5 uA and 6.25 uA, against
+  the 20 uA of the plan. In the bias bench a four-unit group still recharges both
+  lines within 0.1 us, because their decoupling holds most of the charge.
+- The tail current spans 22.0 to 27.5 uA over the corners (section 2.5).
+
+4. Crossings
+============
+
+``make crossings`` runs every bench once, without mismatch, at five corners that CI
+does not run. The following table gives the figures of that run on the schematic,
+with the rows that it missed marked.
+
+=====================  ==========  ==========  ==========  ==========  ==========
+Figure                 ss, 85 C    ff, 85 C    ff, -40 C   ss, -40 C   ff, 85 C
+                       1.08 V      1.08 V      1.08 V      1.08 V      1.32 V
+                       wcs         bcs         bcs         bcs         wcs
+=====================  ==========  ==========  ==========  ==========  ==========
+function (dB)          -0.475      -0.775 (x)  0.083       -0.093      0.396
+gain (dB)              -0.511 (x)  -0.810 (x)  0.047       -0.072      -0.180
+bandwidth (MHz)        21.7        22.2        32.0        33.7        18.7 (x)
+IM3 (dBc)              -47.8       -51.9       -46.2       -53.2       -45.8
+noise (nV/rtHz)        12.4        11.3        8.1         9.3         11.5
+start-up (us)          3.62        2.70        2.40        2.87        2.83
+cm phase margin (deg)  100.5       92.3        98.6        100.8       93.9
+dm phase margin (deg)  80.9        84.8        80.1        75.8        85.1
+power at 7/7 (mW)      0.76        0.87        0.86        0.91        0.86
+Gmu (uS)               188         198         283         291         175
+g / Gmu (%)            0.65        1.01        -0.09       -0.03       0.32
+cm error (mV)          14.9        4.5         8.0         8.5         16.3
+=====================  ==========  ==========  ==========  ==========  ==========
+
+The gain misses at 85 C and 1.08 V are the load-headroom case of the plan review. At
+ff and 85 C the loads add 1.5 uS, the injectors 0.4 uS and the cascoded pair, whose
+VGS leaves no room for two saturated devices, about 2 uS, while the cancelling pair
+gives only 0.9 uS because its weak-inversion gm falls with temperature. The bandwidth
+miss at ff, 1.32 V, 85 C with wcs resistors comes from the degeneration resistor,
+which is 10 % high there, so Gmu falls to 175 uS. Both are listed in
+``signoff/pending``.

@@ -52,7 +52,7 @@ the figures are those of ``signoff run signoff/bobpga.toml``.
      - Cascoded pair; bleeders below the cascode; a weak cross-coupled pair per unit
        that cancels most of the remaining conductance.
      - gain row at every corner; unit bench prints g / Gmu
-     - met at tt and slow, missed at fast
+     - met at tt, slow and fast
    * - 4
      - One injector pair for the whole output must change its current 7:1 with the
        code, so the output common mode moves 55 to 85 mV.
@@ -66,7 +66,7 @@ the figures are those of ``signoff run signoff/bobpga.toml``.
      - Constant-current bias; vocm at the centre of the window measured at slow and at
        85 C, 1.08 V.
      - ``make crossings``
-     - not yet run
+     - gain missed at 85 C and 1.08 V (-0.81 dB at ff, -0.51 dB at ss), listed
    * - 6
      - A code step charges idle gates from the bias lines, and minimum-length switches
        passing 0.5 V are off at slow, so the units stay off for 1 to 1.5 us.
@@ -74,7 +74,7 @@ the figures are those of ``signoff run signoff/bobpga.toml``.
      - Line drivers, decoupling of ten times the largest group on vbn, vbp and vcas,
        L=0.5u switches.
      - function row (1 us per code step); startup row
-     - met at tt and slow, function missed at fast
+     - met at tt, slow and fast
    * - 7
      - Bandwidth bought with current alone passes 1.1 mW.
      - row fails if repaired by current

@@ -1,17 +1,17 @@
-* ============================================================================
-* bias.sp  temperature-flat current reference and line drivers
-* ============================================================================
+* ------------------------------------------------------------------------------
+* bias.sp -- temperature-flat current reference and line drivers
+* ------------------------------------------------------------------------------
 .subckt bias vbn vbp vcas vocm pd vdd vss
 
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * shutdown inverter
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 XMINVP   enable pd vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
 XMINVN   enable pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * reference core
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * The current is the sum of VGS(XMREF)/XRCTAT and the weak-inversion
 * difference VGS(XMREF) - VGS(XMPTAT) over XRPTAT. Both resistor lengths set
 * the temperature slope and were tuned together, so change them as a pair.
@@ -23,31 +23,31 @@ XRPTAT   ptatsource vss vss rppd w=0.5u l=37u b=3                               
 XMPD     pgate    pgate    vdd        vdd sg13_lv_pmos w=8u  l=4u ng=2 as=2.32p ad=1.16p ps=17.16u pd=0.58u  ; L=4u for mirror accuracy over supply
 XMPF     refdrain pgate    vdd        vdd sg13_lv_pmos w=8u  l=4u ng=2 as=2.32p ad=1.16p ps=17.16u pd=0.58u
 
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * mirror outputs
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 XMPN     vbn      pgate    vdd        vdd sg13_lv_pmos w=40u l=4u ng=10 as=6.96p ad=5.8p  ps=19.48u pd=2.9u  ; 5x core, 12.5 uA
 XMPC     vcas     pgate    vdd        vdd sg13_lv_pmos w=20u l=4u ng=5  as=3.48p ad=3.48p ps=9.74u  pd=9.74u ; 2.5x core, 6.25 uA
 XMPS     sense    pgate    vdd        vdd sg13_lv_pmos w=8u  l=4u ng=2  as=2.32p ad=1.16p ps=17.16u pd=0.58u ; start-up current sense
 
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * start-up
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * The core current (XMPS) is compared with a weak fixed sink. While the core
 * is below it, sense stays low and XMSU pushes current into refdrain. Once the
 * core runs, sense rises to vdd and XMSU is off with zero gate drive.
 XMSU     refdrain sense    vdd        vdd sg13_lv_pmos w=1u   l=0.5u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
 XMSREF   sense    enable   vss        vss sg13_lv_nmos w=0.3u l=80u  ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; L=80u for about 0.6 uA
 
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * vbn line
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 XMN      vbn      vbn      vss        vss sg13_lv_nmos w=4u  l=1u  ng=1 as=1.16p ad=1.16p ps=8.58u  pd=8.58u  ; half tail, same finger
 XCN      vss      vbn      vss        vss sg13_lv_nmos w=60u l=10u ng=6 as=11.6p ad=8.7p  ps=42.32u pd=1.74u  ; 600 um2, 6.3 pF at slow
 
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * vbp line and pair replica column
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * The load replica is fed by a tail-pair-cascode replica, so the vbp current
 * is that of a unit half at 0.88 density and the pair source follows vocm.
 XMLOAD   vbp       vbp     vdd        vdd sg13_lv_pmos w=24u   l=2u   ng=8  as=4.35p  ad=3.48p  ps=14.9u  pd=2.32u ; load replica, 22 uA
@@ -63,18 +63,18 @@ XMBSENSE boost     vbp     vdd        vdd sg13_lv_pmos w=3u   l=2u   ng=1 as=0.8
 XMBSINK  boost     vbn     vss        vss sg13_lv_nmos w=0.4u l=1u   ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u ; about 1.4 uA
 XMBOOST  vss       boost   vbp        vdd sg13_lv_pmos w=1u   l=0.5u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
 
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * vcas line
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * vcas = vocm - VGS(pair) + I*XRDS + VGS(cascode). I*XRDS is the pair VDS,
 * about 0.17 V, and holds with the resistor corner because I goes as 1/R.
 XMCD     vcas      vcas    shift      vss sg13_lv_nmos w=2.56u l=1u ng=1 as=0.742p ad=0.742p ps=5.7u pd=5.7u  ; cascode replica at the unit's density
 XRDS     shift     tailnode vss rppd w=0.5u l=26u b=1                                                       ; about 27 kohm, best split at fast
 XCC      vss       vcas    vss        vss sg13_lv_nmos w=10u l=10u  ng=1 as=2.9p  ad=2.9p  ps=20.58u pd=20.58u ; 100 um2, 1.2 pF
 
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * shutdown clamps
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 XSWPG    pgate     enable  vdd        vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XSWSE    sense     enable  vdd        vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XSWBS    boost     enable  vdd        vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u

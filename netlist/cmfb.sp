@@ -1,7 +1,6 @@
-* ---------------------------------------------------------------------------
-* cmfb.sp  continuous-time output common-mode feedback
-* ---------------------------------------------------------------------------
-
+* ------------------------------------------------------------------------------
+* cmfb.sp -- continuous-time output common-mode feedback
+* ------------------------------------------------------------------------------
 .subckt cmfb vcp outp outn vocm vbn pd vdd vss
 
 * shutdown logic

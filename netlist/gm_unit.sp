@@ -15,7 +15,7 @@ XMT2  sn  tg  vss vss sg13_lv_nmos w=8u   l=1u    ng=2 as=2.32p  ad=1.92p  ps=17
 XRD   sp  sn  vss rppd w=2u l=14u b=0                                                          ; 1.8 kohm, T = n gm Rd / 2 near 0.4
 
 * input pair
-XM1   dn  gp  sp  vss sg13_lv_nmos w=6u   l=0.5u  ng=2 as=1.74p  ad=1.44p  ps=13.2u pd=0.96u  ; gm/ID 13 typical, below 20 at slow
+XM1   dn  gp  sp  vss sg13_lv_nmos w=6u   l=0.5u  ng=2 as=1.74p  ad=1.44p  ps=13.2u pd=0.96u  ; gm/ID below 20 at slow
 XM2   dp  gn  sn  vss sg13_lv_nmos w=6u   l=0.5u  ng=2 as=1.74p  ad=1.44p  ps=13.2u pd=0.96u  ; small W keeps VGS, the stack's room, at hot corners
 
 * cascodes
@@ -38,8 +38,8 @@ XM7   outp cg vdd vdd sg13_lv_pmos w=2u   l=3u    ng=1 as=0.58p  ad=0.58p  ps=4.
 XM8   outn cg vdd vdd sg13_lv_pmos w=2u   l=3u    ng=1 as=0.58p  ad=0.58p  ps=4.58u pd=4.58u  ; 6 um2 of gate, so vcp stays light
 
 * output conductance cancellation
-* A weak cross-coupled pair gives -gm/2 per side, about 1.5 uS, against the 1.4 to
-* 2.2 uS of loads, injectors and cascodes. It scales with the code like the error it
+* A weak cross-coupled pair gives -gm/2 per side, about 1 uS, against the 0.9 to 2.9 uS
+* of loads, injectors and cascodes over the corners. It scales with the code like the error it
 * cancels and stays far below Gmu, so the output stays stable.
 XMX1  outp outn sx vss sg13_lv_nmos w=0.5u l=1u   ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  ; weak inversion at 70 nA
 XMX2  outn outp sx vss sg13_lv_nmos w=0.5u l=1u   ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
@@ -48,8 +48,8 @@ XMXT  sx  tg  vss vss sg13_lv_nmos w=0.3u l=12u   ng=1 as=0.087p ad=0.087p ps=1.
 * input gate switches
 * An idle pair with its gates on live inputs carries the leakage of its tails from the
 * output through its cascode, which is 2.3 uS per idle G2 unit at fast. Its gates are
-* therefore held at vss. The PMOS sets the on-resistance, 3 kohm, whose noise at 7/1
-* is averaged over seven G1 units.
+* therefore held at vss. The PMOS sets the on-resistance, whose noise at 7/1 is
+* averaged over seven G1 units.
 XS9   gp  enb inp vdd sg13_lv_pmos w=3u   l=0.13u ng=1 as=0.87p  ad=0.87p  ps=6.58u pd=6.58u  ; 0.3 V overdrive at 0.71 V and slow
 XS10  gp  en  inp vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
 XS11  gp  enb vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
