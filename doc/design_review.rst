@@ -40,9 +40,9 @@ the figures are those of ``signoff run signoff/bobpga.toml``.
      - Output capacitance at 7/1 with every load drain and six idle G2 gates on the
        outputs: 0.5 to 0.8 pF, so the bandwidth falls below 20 MHz at slow.
      - row fails
-     - Cout budgeted per unit with idle units included; shared drain fingers. The unit
-       bench gives 334 to 393 fF at 7/1 before wiring, so the idle input gates stay
-       connected.
+     - Cout budgeted per unit with idle units included; shared drain fingers; idle
+       pairs' gates switched off their inputs and held at vss. The unit bench gives
+       321 to 452 fF at 7/1 before wiring.
      - bandwidth row at every corner; unit bench prints Cout
      - met at tt, slow and fast
    * - 3
@@ -50,7 +50,8 @@ the figures are those of ``signoff run signoff/bobpga.toml``.
        uncascoded pair leaves about 1 dB of gain error at 7/1.
      - row fails
      - Cascoded pair; bleeders below the cascode; a weak cross-coupled pair per unit
-       that cancels most of the remaining conductance.
+       that cancels most of the remaining conductance; idle pairs' gates at vss, so
+       that idle units add no leakage transconductance at fast.
      - gain row at every corner; unit bench prints g / Gmu
      - met at tt, slow and fast
    * - 4
@@ -131,7 +132,7 @@ for the plan and are kept here.
 3. Changes after the review
 ===========================
 
-The unit now carries bleeders below its cascodes and a cross-coupled pair that
-cancels output conductance, and the load carries 66 % of the tail current instead of
-88 %. These changes were made from unit-bench results (see the design notes) and
-have not had a review of their own.
+The unit now carries bleeders below its cascodes, a cross-coupled pair that cancels
+output conductance and switches on its input gates, and the load carries 66 % of the
+tail current instead of 88 %. These changes were made from unit-bench results, which
+the design notes record, and have not had a review of their own.

@@ -49,12 +49,12 @@ XMXT  sx  tg  vss vss sg13_lv_nmos w=0.3u l=12u   ng=1 as=0.087p ad=0.087p ps=1.
 * An idle pair with its gates on live inputs carries the leakage of its tails from the
 * output through its cascode, which is 2.3 uS per idle G2 unit at fast. Its gates are
 * therefore held at vss. The PMOS sets the on-resistance, whose noise at 7/1 is
-* averaged over seven G1 units.
-XS9   gp  enb inp vdd sg13_lv_pmos w=3u   l=0.13u ng=1 as=0.87p  ad=0.87p  ps=6.58u pd=6.58u  ; 0.3 V overdrive at 0.71 V and slow
-XS10  gp  en  inp vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
+* averaged over seven G1 units and adds 3.5 nV/rtHz at the input.
+XS9   gp  enb inp vdd sg13_lv_pmos w=6u   l=0.13u ng=2 as=1.74p  ad=1.44p  ps=13.2u pd=0.96u  ; 0.3 V overdrive at 0.71 V and slow
+XS10  gp  en  inp vss sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.58p  ad=0.58p  ps=4.58u pd=4.58u
 XS11  gp  enb vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
-XS12  gn  enb inn vdd sg13_lv_pmos w=3u   l=0.13u ng=1 as=0.87p  ad=0.87p  ps=6.58u pd=6.58u
-XS13  gn  en  inn vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
+XS12  gn  enb inn vdd sg13_lv_pmos w=6u   l=0.13u ng=2 as=1.74p  ad=1.44p  ps=13.2u pd=0.96u
+XS13  gn  en  inn vss sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.58p  ad=0.58p  ps=4.58u pd=4.58u
 XS14  gn  enb vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
 
 * tail gate switches
