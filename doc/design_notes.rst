@@ -64,10 +64,11 @@ shows.
 ----------------------------------------
 
 The first unit carried 88 % of its current in the PMOS loads (sg13_lv_pmos W=24u
-L=2u) and had an L=0.3u pair under an L=0.3u cascode. The unit bench at tt gave
-g = 2.72 uS against Gmu = 222 uS, 1.22 % per unit, so the gain at 7/1 would be about
-0.9 dB low. The loads gave about 1.7 uS and the cascoded pair about 0.8 uS, because
-the short pair has a gm/gds of only 16 and the cascode sits at about 0.15 V of VDS.
+L=2u) and had an L=0.3u pair under an L=0.3u cascode. The unit bench at tt
+(``signoff sim signoff/bobpga.toml unit``, schematic) gave g = 2.72 uS against Gmu =
+222 uS, 1.22 % per unit, so the gain at 7/1 would be about 0.9 dB low. The loads
+gave about 1.7 uS and the cascoded pair about 0.8 uS, because the short pair has a
+gm/gds of only 16 and the cascode sits at about 0.15 V of VDS.
 
 Longer loads would have needed a gate area that the bias lines could not recharge
 after a code change. The following fixes were made instead:
@@ -111,11 +112,11 @@ the conductance of the wider loads.
 At fast (ff, 85 C) the pair VGS is about 0.34 V, so the pair and cascode share about
 0.29 V, while each needs a VDSAT of about 0.16 V. A scan of the vcas offset (the
 ``XRDS`` resistor of the bias block at 15, 20, 26 and 36 um) moved the deficit from
-one device to the other, and the gain at 7/1 and fast was best at 26 um. A narrower
-pair (W=6u instead of 8u) raised VGS by about 20 mV, and a shorter degeneration
-resistor (L=14u) kept Gmu at 207 uS there. Both devices still sit a few tens of mV
-below the margins of the plan at fast and at 85 C, 1.08 V, as the table of section 1
-shows.
+one device to the other, and the gain at 7/1 and fast, from ngspice runs of
+``bench/gain.sp``, was best at 26 um. A narrower pair (W=6u instead of 8u) raised
+VGS by about 20 mV, and a shorter degeneration resistor (L=14u) kept Gmu at 207 uS
+there. Both devices still sit a few tens of mV below the margins of the plan at fast
+and at 85 C, 1.08 V, as the table of section 1 shows.
 
 2.4 Leakage of idle units at fast
 ---------------------------------
