@@ -25,10 +25,12 @@ cloadc vcas 0   0.28p
 * ------------------------------------------------------------------------------
 * tail probe and unit half stack with its drain at vocm
 * ------------------------------------------------------------------------------
+* The stack has no bleeder, so its cascode carries the whole tail current; the unit
+* bench gives the margins of the unit itself.
 xtail  taildrain vbn 0 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=0.58u
 vtail  taildrain 0 0.3
 xstail stacktail  vbn  0         0 sg13_lv_nmos w=8u l=1u   ng=2 as=2.32p ad=1.16p ps=17.16u pd=0.58u
-xspair stackpair  vocm stacktail 0 sg13_lv_nmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=0.58u
+xspair stackpair  vocm stacktail 0 sg13_lv_nmos w=6u l=0.5u ng=2 as=1.74p ad=1.44p ps=13.2u pd=0.96u
 xscasc stackout   vcas stackpair 0 sg13_lv_nmos w=8u l=1u   ng=2 as=2.32p ad=1.16p ps=17.16u pd=0.58u
 vstack stackout 0 {vocm}
 
