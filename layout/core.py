@@ -51,8 +51,8 @@ UNIT_DEVICES = {
     "S6":   ("nmos", 1.0,   0.5,   1),
     "S7":   ("pmos", 1.0,   0.5,   1),
     "S8":   ("pmos", 1.0,   0.5,   1),
-    "CT":   ("cmim", 8.2,   8.2,   1),
-    "CL":   ("cmim", 15.3,  15.3,  1),
+    "CT":   ("cmim", 6.6,   6.6,   1),
+    "CL":   ("cmim", 12.8,  12.8,  1),
 }
 
 # Long poly resistors are drawn as equal straight segments in series.

@@ -50,12 +50,15 @@ XCN      vss      vbn      vss        vss sg13_lv_nmos w=60u l=10u ng=6 as=15.4p
 * vbp line and pair replica column
 * ------------------------------------------------------------------------------
 * The load replica is fed by a tail-pair-cascode replica, so the vbp current
-* is that of a unit half's load and bleeder, and the pair source follows vocm.
-XMLOAD   vbp       vbp     vdd        vdd sg13_lv_pmos w=24u   l=2u   ng=8  as=6.06p  ad=5.76p  ps=16.04u  pd=3.84u ; load and bleeder replica, 22 uA
-XMCR     vbp       vcas    pairdrain  vss sg13_lv_nmos w=18u   l=1u   ng=4  as=4.77p  ad=4.32p  ps=20.1u  pd=1.92u ; cascode at the unit's density
-XMPR     pairdrain vocm    tailnode   vss sg13_lv_nmos w=5.28u l=0.13u ng=2  as=1.53p ad=1.27p ps=11.7u pd=0.96u ; pair at 0.88 width
-XMTR     tailnode  vbn     vss        vss sg13_lv_nmos w=17.6u l=1u   ng=4  as=4.66p  ad=4.22p  ps=19.7u  pd=1.92u ; sinks 22 uA plus the vcas column
-XCP      vdd       vbp     vdd        vdd sg13_lv_pmos w=300u  l=10u  ng=30 as=73p  ad=72p  ps=54.6u pd=14.4u  ; 3000 um2, 33 pF at slow
+* is that of two unit halves' loads and bleeders, and the pair source follows vocm.
+* The charge caps of the units leave a residue on vbp after a code step that moves
+* with the corner, so the line is made fast rather than stiff. Twice the replica
+* current and half the decoupling cut its recovery time by four.
+XMLOAD   vbp       vbp     vdd        vdd sg13_lv_pmos w=48u   l=2u   ng=16 as=11.82p ad=11.52p ps=19.88u  pd=7.68u ; load and bleeder replica, 44 uA for a fast vbp
+XMCR     vbp       vcas    pairdrain  vss sg13_lv_nmos w=36u   l=1u   ng=8  as=9.09p  ad=8.64p  ps=22.04u pd=3.84u ; cascode at the unit's density
+XMPR     pairdrain vocm    tailnode   vss sg13_lv_nmos w=10.56u l=0.13u ng=4 as=2.798p ad=2.534p ps=12.68u pd=1.92u ; pair at 0.88 width
+XMTR     tailnode  vbn     vss        vss sg13_lv_nmos w=31.2u l=1u   ng=7  as=7.711p ad=7.711p ps=12.37u pd=12.37u ; 44 uA plus the vcas column, fingers as wide as the tail's
+XCP      vdd       vbp     vdd        vdd sg13_lv_pmos w=150u  l=10u  ng=15 as=36.5p ad=36.5p  ps=27.3u pd=27.3u   ; 1500 um2, 16.5 pF at slow
 
 * vbp slew boost
 * XMBOOST pulls vbp down after shutdown release or power-up and turns off

@@ -75,11 +75,12 @@ XS8   cg  en  vdd vdd sg13_lv_pmos w=1u   l=0.5u  ng=1 as=0.29p  ad=0.29p  ps=2.
 
 * gate charge from the enable edges
 * On enable the tail gates take about 140 fC and the load and bleeder gates give up about
-* 220 fC, at every corner. Drawn from vbn and vbp, that charge would kick the line under every
-* running unit, and vbp needs about 1 us to recover behind its decoupling. These caps
-* supply and absorb most of it from the enable edges instead. Resize them with the tails,
-* loads or bleeders.
-XCT   tg  enbb cap_cmim w=8.2u  l=8.2u   ; 100 fF, a little under Q(tg), so the tails never start above vbn
-XCL   lg  enb  cap_cmim w=15.3u l=15.3u  ; 350 fF, C vbp equals Q(lg) at tt and is within 15 % at slow and fast
+* 220 fC. Drawn from vbn and vbp, that charge would kick the line under every running
+* unit. These caps supply and absorb most of it from the enable edges instead. The edge
+* is vdd high while the gate charge goes with vdd - vbp, so no one size balances every
+* corner, and the bias keeps vbp fast for the residue. The sizes were set over all eight
+* corners. Resize them with the tails, loads or bleeders.
+XCT   tg  enbb cap_cmim w=6.6u  l=6.6u   ; 65 fF, under Q(tg), so the tails never start above vbn
+XCL   lg  enb  cap_cmim w=12.8u l=12.8u  ; 245 fF
 
 .ends gm_unit
