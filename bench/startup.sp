@@ -3,11 +3,13 @@
 * ------------------------------------------------------------------------------
 .include bench/fixture.inc
 
-* Settling is timed to fixed targets, so a reference stuck at zero current never
-* settles. The output common mode must be within 15 mV of vocm, and the supply
-* current within 15 % of its design value, the spread of the reference over the
-* corners. The supply current carries the tails of the enabled units, 50 uA each,
-* and 60 uA of the bias and cmfb as built.
+* The output common mode must settle within 15 mV of vocm, and the supply current
+* to its own level at the end of the window, within 10 % of its design value. The
+* tail current follows the resistor corner, so that level is 16 % low to 19 % high
+* against the design value at the corners the ranges allow. A window whose final
+* current is more than 30 % off the design value never settles, so a reference stuck
+* at zero or at half current fails. The design value carries the tails of the enabled
+* units, 50 uA each, and 85 uA of the bias and cmfb as built.
 
 * code bits of the run, set from the control block
 .param bit_a1 = 0 bit_a2 = 0 bit_b1 = 0 bit_b2 = 0
@@ -33,8 +35,9 @@ bcm   cmv 0 v = ((v(outp) + v(outn)) / 2 - v(vocm)) * 1e3
 save cmv vdd#branch
 set cm_band   = 15
 set idd_unit  = 50e-6
-set idd_fixed = 60e-6
-set idd_band  = 0.15
+set idd_fixed = 85e-6
+set idd_band  = 0.1
+set idd_range = 0.3
 set settle_worst = 0
 
 foreach code 11 71 77
@@ -55,24 +58,32 @@ foreach code 11 71 77
   reset
   tran 5n 25u
 
-  * distances from the targets in units of their bands, then the worse of the two
-  let ecm  = abs(v(cmv)) / $cm_band
-  let ecur = abs(-vdd#branch - $target) / ($idd_band * $target)
-  let eout = (ecm + ecur + abs(ecm - ecur)) / 2
+  * final supply current of each window, before shutdown and at the end
+  meas tran idd_ramp avg vdd#branch from=9u to=10u
+  meas tran idd_end  avg vdd#branch from=24u to=25u
+  meas tran cm_end   avg v(cmv) from=24u to=25u
 
-  * a window that ends outside the bands reads 1000 us; otherwise the last entry counts
-  meas tran end_ramp find eout at=10u
-  meas tran end_pd   find eout at=25u
-  meas tran idd_end  avg  vdd#branch from=24u to=25u
-  meas tran cm_end   avg  v(cmv) from=24u to=25u
+  * distances from the final levels in units of their bands, then the worse of the two
+  let ecm       = abs(v(cmv)) / $cm_band
+  let ecur_ramp = abs(vdd#branch - idd_ramp) / ($idd_band * $target)
+  let ecur_pd   = abs(vdd#branch - idd_end) / ($idd_band * $target)
+  let eout_ramp = (ecm + ecur_ramp + abs(ecm - ecur_ramp)) / 2
+  let eout_pd   = (ecm + ecur_pd + abs(ecm - ecur_pd)) / 2
+
+  * a window that ends outside the bands, or at a current far from its design value,
+  * reads 1000 us; otherwise the last entry counts
+  meas tran end_ramp find eout_ramp at=10u
+  meas tran end_pd   find eout_pd at=25u
+  let off_ramp = abs(-idd_ramp / $target - 1) / $idd_range
+  let off_pd   = abs(-idd_end / $target - 1) / $idd_range
   let settle_ramp_us = 1e3
   let settle_pd_us   = 1e3
-  if end_ramp < 1
-    meas tran t_ramp when eout=1 cross=last from=0 to=10u
+  if end_ramp < 1 and off_ramp < 1
+    meas tran t_ramp when eout_ramp=1 cross=last from=0 to=10u
     let settle_ramp_us = t_ramp * 1e6
   end
-  if end_pd < 1
-    meas tran t_pd when eout=1 cross=last from=15u to=25u
+  if end_pd < 1 and off_pd < 1
+    meas tran t_pd when eout_pd=1 cross=last from=15u to=25u
     let settle_pd_us = (t_pd - 15u) * 1e6
   end
   let idd_ua = -idd_end * 1e6

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * Like an extracted core, neither block has a level below it, so a bench that
 * probes a device by name finds nothing. The bias sets vbn to 0.4 V at a reference
-* of 25 uA and draws 60 uA, the core draws 50 uA per enabled unit, and both scale
+* of 25 uA and draws 85 uA, the core draws 50 uA per enabled unit, and both scale
 * with vbn. Parameters from the case: iref (A); t_cur_ramp and t_cur_pd, when vbn
 * arrives after the ramp start and after the release at 15 us; t_cm_ramp and
 * t_cm_pd, when the output common mode reaches vocm, at code 1/1; dt_unit, the
@@ -27,8 +27,11 @@ rcmo  cmo  vss 1meg
 .ends core
 
 .subckt bias vbn vbp vcas vocm pd vdd vss
-bvbn  vbn  vss v = {iref * 16k} * (((time > {t_cur_ramp}) && (time < 10u)) || (time > 15u + {t_cur_pd}))
-bref  vdd  vss i = 60u * v(vbn) / 0.4
+bvbn  vbns vss v = {iref * 16k} * (((time > {t_cur_ramp}) && (time < 10u)) || (time > 15u + {t_cur_pd}))
+bref  vdd  vss i = 85u * v(vbn) / 0.4
+
+* The source steps, so a resistor into the wiring estimate on vbn keeps the edge finite
+rbn   vbns vbn  1k
 rbp   vbp  vdd 100k
 rcas  vcas vss 100k
 .ends bias
