@@ -6,18 +6,24 @@
 vdd   vdd  0 {vdd}
 vsp   sigp 0 dc {vocm} ac 0.5
 vsn   sign 0 dc {vocm} ac 0.5 180
-va0   pa0  0 0
+va0   pa0  0 {vdd}
 va1   pa1  0 0
 va2   pa2  0 0
-vb0   pb0  0 0
+vb0   pb0  0 {vdd}
 vb1   pb1  0 0
 vb2   pb2  0 0
 vpd   ppd  0 0
 
 .option method=gear reltol=1e-4
 
+* Each operating point of the drawn core needs gmin stepping, which the KLU solver
+* runs about twice as fast. KLU is kept out of the noise bench, where it fails.
+.option klu
+
 .control
 save outp outn vdd
+
+* first operating point at 1/1, where the output is driven
 op
 let vsup = v(vdd)
 set vsup = "$&vsup"

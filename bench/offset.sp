@@ -16,6 +16,10 @@ vpd   ppd  0 0
 
 .option method=gear reltol=1e-4
 
+* Each operating point of the drawn core needs gmin stepping, which the KLU solver
+* runs about twice as fast. KLU is kept out of the noise bench, where it fails.
+.option klu
+
 .control
 save outp outn
 op
