@@ -191,9 +191,15 @@ The shorter pair also raised Gmu by about 15 %, so the bandwidth at ff with wcs
 resistors is 21.9 MHz on the schematic. The pair's area fell from 3 to 0.78 um2, so
 the offset sigma at 7/1 rose from 1.33 to 2.31 mV at tt (``signoff sim
 signoff/bobpga.toml offset --corner tt``, 30 samples), against the 4 mV of the
-specification, and to 2.35 mV on the extracted core. The worst gain sigma at slow is
-0.083 dB at 2/1 over the 49 code pairs (``signoff run signoff/bobpga.toml``, extracted
-core, 30 samples), against 0.133 dB.
+specification. On the extracted core as it now stands it is 2.39 to 2.40 mV, and the
+worst gain sigma at slow is 0.094 dB at 1/1 over the 49 code pairs (``signoff run
+signoff/bobpga.toml``, 30 samples), against 0.133 dB. A redraw renumbers the extracted
+devices, so the same 30 seeds draw a new set of samples, and the offset sigma read
+2.35 mV on the first drawn core and 3.11 to 3.14 mV on the redraw of the second
+attempt of section 2.9. With the kit's threshold mismatch (4.4 mV per pair device of
+0.78 um2) averaged over the seven G1 units and the G2 unit referred through 7, the
+expected sigma is about 2.7 mV, and the standard error of a 30-sample estimate is
+about 13 %.
 
 2.8 Common-mode step after a code change
 ----------------------------------------
@@ -212,47 +218,162 @@ code step is now 0.07 to 0.50 us at slow (``signoff sim signoff/bobpga.toml func
 --corner slow``), against a 1 us budget, and the common-mode loop keeps at least 56
 degrees at 7/7 in the cmfb bench.
 
+2.9 Common-mode step at fast and at the crossings
+-------------------------------------------------
+
+On the extracted core the settling after a code step was 0.81 us at tt, 0.54 us at
+slow and 1.18 us at fast (``signoff run signoff/bobpga.toml``), over the 1 us row at
+fast. The worst steps are those that enable six or seven G1 units at once (1/1 to 7/1,
+1/7 to 7/7 and 0/7 to 7/7). At fast vbp dipped 13 to 15 mV and vbn rose 22 to 28 mV on
+those steps, so the charge caps gave the gates more than they take there. vbp then
+took about 0.4 us to recover, and the common mode stayed 20 to 35 mV below vocm until
+it had. At slow the same caps gave too little, by a smaller amount. The cap from enb
+swings by vdd while the gate charge goes with vdd - vbp, so the balance moves with the
+corner.
+
+The two cap sizes were swept at tt, slow and fast together, in copies of the function
+bench's deck on the extracted core with the side of each cap_cmim edited. The
+following table gives the worst settling after a code step of each pair.
+
+=============  =============  ======  ======  ======
+XCL side (um)  XCT side (um)  tt      slow    fast
+=============  =============  ======  ======  ======
+15.3           8.2            0.81    0.54    1.18
+14.3           8.2            0.51    0.59    1.08
+13.3           8.2            0.53    0.72    0.92
+12.3           8.2            0.56    0.90    0.50
+13.3           7.4            0.53    0.88    0.47
+13.3           6.6            0.53    0.96    0.46
+14.3           7.4            0.49    0.68    0.87
+13.8           7.8            0.51    0.71    0.88
+13.8           7.4            0.51    0.78    0.72
+=============  =============  ======  ======  ======
+
+The settling time jumps where the tail of the common mode crosses the 15 mV band, so
+the table is not smooth. 13.8 um (285 fF) on the load gates and 7.4 um (81 fF) on the
+tail gates gave the lowest worst case. With them the function bench on the extracted
+core gave 0.51 us at tt, 0.77 us at slow and 0.72 us at fast (``signoff run
+signoff/bobpga.toml``).
+
+``make crossings`` on that unit then gave 1.53 us at ff, 85 C, 1.32 V with wcs
+resistors, and 0.81 us at ss, -40 C with bcs resistors. The wcs resistors lower the
+bias current, vbp sits higher and the load gates take less charge, so vbp dipped 17 to
+19 mV there. No pair of sizes held both ff with wcs resistors and slow, because slow
+wants more charge and ff with wcs resistors less.
+
+The vbp line was therefore made faster rather than stiffer. The replica column now
+carries 44 uA instead of 22 uA at the same current density, and the decoupling is
+1500 um2 (16.5 pF at slow) instead of 3000 um2, so the time constant of the line
+falls from about 0.19 us to about 0.05 us. The residue that the caps leave on vbp then decays before the common-mode loop follows it. The bias draws about 20 uA more. The
+following table gives the worst settling after a code step with the faster line (its
+first cut), from the same copies of the deck. The crossing columns are ff at 85 C, 1.32 V with wcs
+resistors, ss at -40 C with bcs resistors, ss and ff at 85 C, 1.08 V, and ff at
+-40 C, 1.08 V.
+
+=====  =====  ======  ======  ======  ======  ======  ======  ======  ======
+XCL    XCT    tt      slow    fast    ff res  ss res  ss 85   ff 85   ff -40
+(um)   (um)                           wcs     bcs     1.08 V  1.08 V  1.08 V
+=====  =====  ======  ======  ======  ======  ======  ======  ======  ======
+13.8   7.4    0.35    0.46    0.70    1.05
+12.8   7.0    0.38    0.56    0.35    0.94    0.54    0.47    0.39    0.37
+12.3   7.0            0.58            0.90
+12.8   6.6    0.39    0.58    0.35    0.89    0.54    0.51    0.39    0.39
+=====  =====  ======  ======  ======  ======  ======  ======  ======  ======
+
+The unit now has 12.8 um (245 fF) on the load gates and 6.6 um (65 fF) on the tail
+gates. 44 uA in the column with the old 3000 um2 of decoupling gave 1.07 us at ff with
+wcs resistors (12.8 and 7.0 um), so both changes to the line are needed. The drawn
+core was redrawn with the new sizes (``signoff run signoff/core.toml``, SIGNOFF PASS).
+The whole run on the extracted core then gave 0.43 us at tt, 0.64 us at slow and 0.37
+us at fast (``signoff run signoff/bobpga.toml``), and 0.43 to 0.86 us at the five
+crossing corners (``signoff run signoff/crossings.toml``, section 4), which now hold
+this row as well.
+
+The first cut of the doubled column gave
+XMTR fingers of 3.9 um against the 4.4 um of the tails it replicates. Its current
+came out about 3 % low through the narrow-width effect, vbp sat 3 mV high, the
+injectors took up the difference, and the gain at 7/1 fell to -0.51 dB at ss and
+-0.52 dB at ff, 85 C, 1.08 V (``signoff run signoff/crossings.toml``). With seven
+fingers of 4.46 um, vbp at ff, 85 C, 1.08 V is within 0.2 mV of the former column's
+and the gain at 7/1 within 0.01 dB (a copy of the gain bench's deck at that corner).
+
+2.10 Start-up judged against a fixed supply current
+---------------------------------------------------
+
+``make crossings`` read the start-up row as 1000 us at ss, -40 C with bcs resistors
+and at ff, 85 C, 1.32 V with wcs resistors, although the common mode had settled
+within 3.5 mV there. The bench took the supply current as settled when it was within
+15 % of a design value, and the tail current follows the resistor corner, so the
+current ended 16 % low and 19 % high there. The bench now times the supply current to
+its own final level, within 10 % of the design value, and holds that final level
+within 30 % of the design value, so a reference stuck at zero or at half current still
+never settles. Two cases (``startup_high_bias``, 20 % high and settled, and
+``startup_far_bias``, 35 % high and never settled) test the new range from above, as
+``startup_low_bias`` and ``startup_half_bias`` do from below. The design value of the
+bias and cmfb current rose to 85 uA with the faster vbp line.
+
 3. Open budgets
 ===============
 
-These figures miss a design target of the plan but no row of the specification. All
-are from the schematic.
+These figures miss a design target of the plan, or sit close to one, but miss no row
+of the specification.
 
-- The output common-mode error in the function bench at slow is 6.4 to 12.2 mV over
-  the windows (``signoff sim signoff/bobpga.toml function --corner slow``), inside the
-  15 mV target. The window 2 us after pd release at 7/7 is the worst, because the
-  charge caps add 14 x 350 fF to vbp and slow its recovery after shutdown.
+- The output common-mode error in the function bench is within 5.3 mV over the
+  windows at every corner on the extracted core (``signoff run signoff/bobpga.toml``),
+  inside the 15 mV target. On the schematic with the first charge caps it had been
+  6.4 to 12.2 mV at slow.
 - The cmfb now draws 29 to 40 uA against the 20 uA of the plan, because its vcp
-  follower sinks 32 uA. Power at 7/7 and tt is 0.895 mW on the schematic.
+  follower sinks 32 uA, and the vbp column of the bias carries 44 uA (section 2.9). Power at 7/7 and tt is 0.937 mW on the extracted core
+  (``signoff run signoff/bobpga.toml``).
 - vbn and vcas can source only their own bias currents, 12.5 uA and 6.25 uA, against
   the 20 uA of the plan. The charge caps of each unit now supply most of the gate
   charge on a code step.
-- IM3 at 7/1 is -42.0 to -43.0 dBc on the extracted core (``signoff run
-  signoff/bobpga.toml``), against -46.7 dBc at tt on the schematic with estimated
-  wiring. It meets the -40 dBc row but misses the plan's -43 dBc target and the
-  -46 dBc stretch row. The cause has not been traced yet.
-- The common-mode settling after a code step is 1.18 us at fast on the extracted
-  core, over its 1 us row (``signoff/pending``).
+- IM3 at 7/1 is -41.9 to -43.0 dBc on the extracted core (``signoff run
+  signoff/bobpga.toml``). It meets the -40 dBc row but misses the plan's -43 dBc
+  target and the -46 dBc stretch row. The schematic of the present unit gives the
+  same -42.6 dBc at tt (``signoff sim signoff/bobpga.toml im3 --corner tt
+  --schematic``), so the loss against the -46.7 dBc of the earlier unit came with
+  the unit changes of section 2.7, not with the layout. Which of those changes
+  costs it has not been separated.
 - The stack margins at ff 85 C and 1.08 V and at ff with wcs resistors are 0.001 to
   0.012 V (section 1), with no room left to spare.
 
 4. Crossings
 ============
 
-``signoff run signoff/crossings.toml`` holds the function, gain and bandwidth rows at
-five corners that the three sign-off corners leave out, on the extracted core, and CI
-runs it. Its last run gave the following figures.
+``signoff run signoff/crossings.toml`` holds the function, gain and bandwidth rows and
+the settling after a code step at five corners that the three sign-off corners leave
+out, on the extracted core, and CI runs it. Its run on the core and bias of section 2.9 gave the following figures.
 
 =====================  ==========  ==========  ==========  ==========  ==========
 Figure                 ss, 85 C    ff, 85 C    ff, -40 C   ss, -40 C   ff, 85 C
                        1.08 V      1.08 V      1.08 V      1.08 V      1.32 V
                        wcs         bcs         bcs         bcs         wcs
 =====================  ==========  ==========  ==========  ==========  ==========
-function (dB)          -0.338      -0.335      0.276       0.036       0.169
-gain (dB)              -0.389      -0.402      0.152       -0.056      0.068
+function (dB)          -0.320      -0.328      0.282       0.050       0.170
+gain (dB)              -0.370      -0.396      0.158       -0.044      0.068
 bandwidth (MHz)        25.7        25.8        30.9        35.8        21.1
+cm step settling (us)  0.57        0.43        0.48        0.58        0.86
 =====================  ==========  ==========  ==========  ==========  ==========
 
-``make crossings`` runs every bench at the same corners. It was last run on the
-previous unit, before the changes of sections 2.7 and 2.8, and has not been run on
-the unit as it now stands.
+``make crossings`` runs every bench at the same corners, without mismatch. Its run on
+the unit and bias as they now stand met every row of the specification at all five
+corners, and missed only the stretch row of IM3. The following table gives the range
+of each figure over the five corners.
+
+================================  ==========  ==========
+Figure                            least       greatest
+================================  ==========  ==========
+function (dB)                     -0.328      0.282
+gain (dB)                         -0.396      0.158
+bandwidth (MHz)                   21.1        35.8
+IM3 (dBc)                         -44.5       -41.4
+input noise (nV/rtHz)             8.43        11.5
+power at 7/7 (mW)                 0.791       1.008
+common-mode phase margin (deg)    87.1        102.8
+G2 phase margin (deg)             69.7        72.2
+start-up (us)                     1.61        3.18
+================================  ==========  ==========
+
+The specification states power at typical only. 1.008 mW is at ss, -40 C with bcs
+resistors, where the tail current is 29.5 uA.

@@ -73,7 +73,9 @@ the figures are those of ``signoff run signoff/bobpga.toml``.
        passing 0.5 V are off at slow, so the units stay off for 1 to 1.5 us.
      - rows at risk
      - Line drivers, decoupling of ten times the largest group on vbn, vbp and vcas,
-       L=0.5u switches.
+       L=0.5u switches. Charge caps in each unit later took over most of the gate
+       charge, and vbp's decoupling was halved to 16.5 pF with twice the replica
+       current, so the line recovers about four times faster.
      - function row (1 us per code step); startup row
      - met at tt, slow and fast
    * - 7
@@ -160,23 +162,27 @@ signoff/crossings.toml``.
      - Both loops are read by double injection (Middlebrook) at their breaks.
      - stability rows; test cases ``stability_cm_low``, ``stability_cm_high`` and
        ``stability_no_crossing`` on a stand-in with a second pole behind each break
-     - met, 86.6 to 105.7 degrees (cm) and 71.0 to 71.2 (dm), extracted
+     - met, 82.8 to 105.3 degrees (cm) and 71.0 to 71.1 (dm), extracted
    * - 12
      - The stability bench assembled its own core from the schematic, so it would
        never see the extracted netlist.
      - row passes wrongly after layout
      - core keeps its two loop-closing connections as pin pairs (fbp, fbn against the
        outputs; cmo against vcp) that bobpga joins, and the bench breaks the loops
-       between them on the core as listed.
+       between them on the core as listed. The drawn G2 input buses run beside the
+       outputs and put 51 and 53 fF across the two G2 breaks. The same tt deck with
+       both caps deleted gave the same margins to 0.001 degree.
      - both stability rows
      - met
    * - 13
      - The start-up bench read a tail current by device name, which the extracted
        netlist renames.
      - row fails after layout
-     - The bench takes the supply current against a fixed band for its code.
-     - startup row; flat stand-in ``stand_in_startup.sp`` and its cases
-     - met, 2.57 to 3.13 us, extracted
+     - The bench times the supply current to its own final level and holds that
+       level within 30 % of the design value for its code.
+     - startup row; flat stand-in ``stand_in_startup.sp`` and its cases, among them
+       ``startup_high_bias`` and ``startup_far_bias`` for the range
+     - met, 1.77 to 2.89 us, extracted
    * - 14
      - Start-up was timed only at 7/1 and 7/7. At slow the 1/1 common mode sat 17.8 mV
        off vocm in the function bench's first window.
@@ -192,11 +198,13 @@ signoff/crossings.toml``.
        load and bleeder gates, and vbp needed 1 us to recover.
      - at risk (the ADC's common-mode range)
      - Each unit supplies its gate charge from its enable edges through two MIM caps,
-       and the vcp follower is faster. The function bench prints the settling time to
-       15 mV after each step.
+       and the vcp follower is faster. The two caps were sized over all eight
+       corners, because the balance moves with vdd and the resistor corner, and the
+       vbp line was made four times faster for the residue. The function bench prints the
+       settling time to 15 mV after each step.
      - function bench, figure cm_settle_us and the project row cm_step_settling
        (at most 1 us after a code step)
-     - 0.81 us at tt and 0.54 us at slow; 1.18 us at fast, extracted, pending
+     - met, 0.37 to 0.64 us, extracted, and up to 0.86 us at the crossings
    * - 16
      - At ss and ff, 85 C, 1.08 V the pair and cascode lacked about 0.1 V of room, and
        the gain at 7/1 was -0.51 and -0.81 dB.

@@ -75,27 +75,27 @@ capacitance only) with the bias as a schematic; signoff's own table labels such 
 
 | Row | Limit | tt | slow | fast | Status |
 |-----|-------|----|------|------|--------|
-| function, gain error through power-up and code changes (dB) | +-0.5 | 0.196 | 0.137 | 0.126 | met |
-| gain error, 49 code pairs at 100 kHz (dB) | +-0.5 | 0.096 | 0.030 | 0.036 | met |
-| gain sigma under mismatch, worst code pair (2/1), 30 samples (dB) | 0.133 | | 0.083 | | met |
-| bandwidth at 7/1 (MHz) | >= 20 | 27.6 | 29.6 | 25.0 | met |
-| IM3 at 7/1, 9 and 11 MHz, 200 mVpp (dBc) | <= -40 | -42.6 | -42.0 | -43.0 | met |
-| IM3, stretch (dBc) | <= -46 | -42.6 | -42.0 | -43.0 | missed |
+| function, gain error through power-up and code changes (dB) | +-0.5 | 0.196 | 0.142 | 0.127 | met |
+| gain error, 49 code pairs at 100 kHz (dB) | +-0.5 | 0.097 | 0.035 | 0.036 | met |
+| gain sigma under mismatch, worst code pair (1/1), 30 samples (dB) | 0.133 | | 0.094 | | met |
+| bandwidth at 7/1 (MHz) | >= 20 | 27.7 | 29.7 | 25.1 | met |
+| IM3 at 7/1, 9 and 11 MHz, 200 mVpp (dBc) | <= -40 | -42.5 | -41.9 | -43.0 | met |
+| IM3, stretch (dBc) | <= -46 | -42.5 | -41.9 | -43.0 | missed |
 | input noise at 1 MHz, 7/1 (nV/rtHz) | <= 30 | 10.1 | 9.3 | 10.5 | met |
-| offset sigma at 7/1, 30 samples (mV) | <= 4 | 2.35 | 2.33 | 2.35 | met |
-| power at 7/7 (mW) | <= 1.1 | 0.911 | | | met |
-| common-mode loop phase margin (deg) | >= 45 | 99.2 | 105.7 | 86.6 | met |
-| G2 loop phase margin (deg) | >= 45 | 71.0 | 71.2 | 71.0 | met |
-| start-up after supply ramp and pd release, 1/1, 7/1, 7/7 (us) | <= 5 | 2.83 | 3.13 | 2.57 | met |
-| common-mode settling after a code step, project row (us) | <= 1 | 0.81 | 0.54 | 1.18 | missed at fast, pending |
+| offset sigma at 7/1, 30 samples (mV) | <= 4 | 2.40 | 2.39 | 2.40 | met |
+| power at 7/7 (mW) | <= 1.1 | 0.937 | | | met |
+| common-mode loop phase margin (deg) | >= 45 | 97.1 | 105.3 | 82.8 | met |
+| G2 loop phase margin (deg) | >= 45 | 71.0 | 71.1 | 71.0 | met |
+| start-up after supply ramp and pd release, 1/1, 7/1, 7/7 (us) | <= 5 | 2.00 | 2.89 | 1.77 | met |
+| common-mode settling after a code step, project row (us) | <= 1 | 0.43 | 0.64 | 0.37 | met |
 | model against transistors (dB) | +-0.2 | | | | not built |
 
 `signoff run signoff/core.toml` judges the drawn core alone: zero DRC errors, an LVS
 match and its 7/1 bandwidth into 1 pF per side. `signoff run signoff/crossings.toml`
-holds the function, gain and bandwidth rows at five more corners (ss and ff at 85 C
-and 1.08 V, ff at -40 C and 1.08 V, and resistors opposite to the transistors), on the
-extracted core. The rows that are still open are listed in `signoff/pending`, which
-CI prints.
+holds the function, gain and bandwidth rows and the common-mode settling after a code
+step at five more corners (ss and ff at 85 C and 1.08 V, ff at -40 C and 1.08 V, and
+resistors opposite to the transistors), on the extracted core. The rows that are
+still open are listed in `signoff/pending`, which CI prints.
 
 ## 4. Use
 
@@ -115,9 +115,9 @@ Other jobs are `make layout` (the core's GDS in build/layout and its picture), `
 `make crossings` (every bench at the crossings of supply, temperature and process that
 CI does not run) and `make signoff` (the whole sign-off, as `.ci/run` does it).
 
-`.ci/run` on a clean clone with an empty HOME took about 34 minutes of wall time on
-8 cores for this revision. The whole run of `signoff/bobpga.toml` accounts for about
-26 of them, most of it the 30 gain samples at slow on the extracted core.
+`.ci/run` runs the three configurations side by side, so the short ones use the
+cores that the whole-amplifier run leaves idle. Most of its time goes to the 30 gain
+samples at slow on the extracted core.
 
 ## 5. Files
 
@@ -127,7 +127,7 @@ CI does not run) and `make signoff` (the whole sign-off, as `.ci/run` does it).
 | bench/ | ngspice decks, one a row, plus the unit, bias and cmfb block benches |
 | layout/ | klayout.db script of the core |
 | signoff/ | configurations (whole amplifier, drawn core, crossing corners), the locked limits and the list of open items |
-| crossings/ | configuration with the crossing corners and every bench, for `make crossings` |
+| crossings/ | the crossing corners, which signoff/crossings.toml includes too, and a configuration with every bench, for `make crossings` |
 | tools/ | junction geometry of the MOS lines, checked by `make tests` |
 | tests/ | stand-ins with known answers, the runner and the layout fault |
 | doc/ | design review and design notes |
