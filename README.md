@@ -115,9 +115,12 @@ Other jobs are `make layout` (the core's GDS in build/layout and its picture), `
 `make crossings` (every bench at the crossings of supply, temperature and process that
 CI does not run) and `make signoff` (the whole sign-off, as `.ci/run` does it).
 
-`.ci/run` runs the three configurations side by side, so the short ones use the
-cores that the whole-amplifier run leaves idle. Most of its time goes to the 30 gain
-samples at slow on the extracted core.
+`.ci/run` runs the three configurations side by side. On a clean clone with an empty
+HOME it took 2122 s (35 minutes) of wall time on 8 cores for this revision, over the
+30-minute aim. Its verdicts were SIGNOFF OPEN for bobpga (the model row), and SIGNOFF
+PASS for core and for the crossings. Most of its time goes to the 30 gain samples at
+slow on the extracted core, where each of the 49 operating points needs gmin
+stepping.
 
 ## 5. Files
 
