@@ -143,7 +143,8 @@ its tolerance on the tail current. The vbn replica now runs at the tail's own VD
 a half-width pair device with its gate at vocm sits between the vbn node and the
 replica tail, so the replica's drain follows the pair's source exactly as in a unit.
 The tail spans 23.2 to 26.6 uA over the sign-off corners (section 1), within 10 % of
-25 uA. The start-up bench now takes the supply current as its evidence.
+25 uA. The start-up bench now takes the supply current as its evidence (section
+2.10).
 
 2.6 Bench measurements
 ----------------------

@@ -113,12 +113,14 @@ for the plan and are kept here.
        final tail current is leakage and whose outputs float at a constant level. No
        bench measured gain after a supply ramp.
      - row passes wrongly
-     - Start-up is timed to fixed targets: output common mode within 15 mV of vocm and
-       the supply current within 15 % of the value of its code, and a window that ends
-       outside them reads 1000 us. The function bench starts with a 1 us supply ramp
-       at pd low and measures gain after it.
+     - The output common mode is timed to within 15 mV of vocm. The supply current is
+       timed to its own final level only where that level lies within 30 % of the
+       design value for its code (the reference spreads by -16 to +19 % over the
+       corners the ranges allow); otherwise the window reads 1000 us, so a dead or
+       half-current reference never settles. The function bench starts with a 1 us
+       supply ramp at pd low and measures gain after it.
      - startup and function rows; test cases ``startup_dead_bias``,
-       ``startup_half_bias`` and ``startup_ramp_last``
+       ``startup_half_bias``, ``startup_far_bias`` and ``startup_ramp_last``
      - met at tt, slow and fast
    * - 10
      - vcp is the control node of the common-mode loop. Decoupling it like a bias
