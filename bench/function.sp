@@ -37,7 +37,7 @@ bxi   xi  0 v = (v(inp) - v(inn)) * sin(2 * pi * 1e6 * time)
 bvcm  vcm 0 v = (v(outp) + v(outn)) / 2 - v(vocm)
 
 .option method=gear reltol=1e-4
-.tran 5n 33u
+.tran 20n 33u
 
 .control
 save outp outn vod xs xi vcm

@@ -16,9 +16,10 @@ vpd   ppd  0 0
 
 .option method=gear reltol=1e-4
 
-* Each operating point of the drawn core needs gmin stepping, which the KLU solver
-* runs about twice as fast. KLU is kept out of the noise bench, where it fails.
-.option klu
+* The first Newton attempt always meets a singular matrix (the kit resistors'
+* internal nodes), so each operating point goes straight to gmin stepping. KLU
+* halves the time again; it is kept out of the noise bench, where it fails.
+.option klu noopiter
 
 .control
 save outp outn vdd

@@ -44,7 +44,7 @@ alterparam amp11 = $&in11
 reset
 
 * one period of the 1 MHz grid after 2 us of settling
-tran 0.25n 3u 0 0.25n
+tran 0.5n 3u 0 0.5n
 set nfreqs = 14
 fourier 1e6 vod
 meas tran i7s  integ s7  from=2u to=3u

@@ -56,7 +56,7 @@ foreach code 11 71 77
   let target = (av + bv) * $idd_unit + $idd_fixed
   set target = "$&target"
   reset
-  tran 5n 25u
+  tran 20n 25u
 
   * final supply current of each window, before shutdown and at the end
   meas tran idd_ramp avg vdd#branch from=9u to=10u
