@@ -17,6 +17,34 @@ main: layout
 tests:
 	python3 tools/mos_geometry.py --check netlist/*.sp
 	python3 tests/run_tests.py
+	$(MAKE) --no-print-directory model-tests
+	python3 tests/test_model_bench.py
+
+.PHONY: model-tests model-params model-sweep
+PARAMS ?= build/model/tt/bobpga.params
+
+# real-number model against its own testbench; the incomplete file lacks gm2 7, and the
+# regenerative one has a negative output conductance at b = 0
+model-tests:
+	@mkdir -p build/model
+	grep -v '^gm2 *7 ' tests/model/known.params > build/model/incomplete.params
+	sed 's/^go2 *0 .*/go2 0 -20e-6/' tests/model/known.params > build/model/regenerative.params
+	iverilog -g2012 -o build/model/bobpga_tb.vvp model/bobpga.sv tests/model/bobpga_tb.sv
+	vvp -n build/model/bobpga_tb.vvp +bobpga_params=tests/model/known.params
+
+# model parameters at tt from the model bench, for model-sweep
+model-params:
+	signoff sim $(CONFIG) model --corner tt
+	@mkdir -p build/model/tt
+	cp build/signoff/bobpga.sim.model/spec/model/tt/bobpga.params build/model/tt/bobpga.params
+
+# model two-tone gain and IM3 at every code pair, too long for CI
+model-sweep:
+	@test -f $(PARAMS) || { echo "model-sweep: parameter file $(PARAMS) not found"; exit 1; }
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/model_sweep.vvp model/bobpga.sv bench/model_sweep.sv
+	vvp -n build/model/model_sweep.vvp +bobpga_params=$(PARAMS) > build/model/sweep.txt
+	@tail -n 1 build/model/sweep.txt
 
 # one unit at the corners that bound the common-mode window
 unit:
@@ -61,3 +89,21 @@ layout:
 # the whole sign-off, as CI runs it
 signoff: layout
 	signoff run $(CONFIG)
+
+# datasheet curves and figures at typical, then the plots in doc/
+# ds_extras runs once nominal and once over its mismatch samples, three at a time. The
+# samples wait for the single runs, so make -j3 never holds more than three simulations.
+DATASHEET  := doc/datasheet.toml
+DS_BENCHES := ds_gain_curves ds_two_tone ds_noise ds_startup ds_extras
+DS_SAMPLES := build/signoff/datasheet.sim.ds_extras.mismatch
+
+.PHONY: datasheet datasheet-mismatch $(DS_BENCHES:%=datasheet-%)
+
+datasheet: datasheet-mismatch
+	/usr/bin/python3 doc/plots.py
+
+datasheet-mismatch: $(DS_BENCHES:%=datasheet-%)
+	signoff sim $(DATASHEET) ds_extras --corner tt -j 3 --out $(DS_SAMPLES)
+
+$(DS_BENCHES:%=datasheet-%): datasheet-%:
+	signoff sim $(DATASHEET) $* --corner tt --samples 0 -j 1
