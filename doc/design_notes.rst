@@ -313,6 +313,22 @@ never settles. Two cases (``startup_high_bias``, 20 % high and settled, and
 ``startup_low_bias`` and ``startup_half_bias`` do from below. The design value of the
 bias and cmfb current rose to 85 uA with the faster vbp line.
 
+2.11 Operating points of the drawn core
+---------------------------------------
+
+CI took 35 minutes against its 30-minute aim, and most of it went to the 49
+operating points of each gain run. ngspice's first Newton attempt at each of them met
+a singular matrix at the internal nodes of the kit's rppd resistors, and the gmin
+stepping that followed took about 450 iterations. Each operating point now skips the
+first attempt (``.option noopiter``), which saves about a quarter of its time.
+Source stepping was faster still but failed at 2 of the 49 code pairs, and a larger
+gmin step, a wider reltol, a node shunt (gshunt, rshunt) and a DC sweep from point to
+point saved nothing, so none of them is used. The start-up and function transients
+now take 20 ns steps instead of 5 ns, and the two-tone run 0.5 ns instead of 0.25 ns.
+At tt on the extracted core (``signoff sim signoff/bobpga.toml BENCH --corner tt``)
+the figures moved by at most 0.0003 dB of gain, 5 ns of settling and 0.0001 dB of
+IM3.
+
 3. Open budgets
 ===============
 
@@ -378,3 +394,86 @@ start-up (us)                     1.61        3.18
 
 The specification states power at typical only. 1.008 mW is at ss, -40 C with bcs
 resistors, where the tail current is 29.5 uA.
+
+5. Model
+========
+
+The model bench (``bench/model.py``, bench ``model`` of ``signoff/bobpga.toml``)
+characterises the extracted core and the bias at each corner in one ngspice run of
+``bench/model_char.sp``. The amplifier is closed as bobpga closes it, with two series
+sources in the G2 loop and a floating current source across the outputs, all zero
+at DC, so each operating point is that of the closed amplifier. At each code pair
+a/1 and 1/b it reads the differential output per unit input (G1), per unit G2-loop
+source (G2) and per unit port current (the output admittance y) at 100 kHz and 1.1
+MHz. From these, gm1 = h_in y, gm2 = h_fb y and the output conductance is the real
+part of y less gm2. The part that both arrays share at 1/1 (the cmfb sense resistors
+among it) is split equally between them. The capacitance comes from the imaginary
+part of y at 1.1 MHz less half the 1 pF load, and it absorbs the excess phase of gm2,
+so c2 falls with b and is negative above b = 5 at tt. The sum c1 + c2 + CLOAD/2 stays
+positive, and the model's pole at 7/1 gives 27.5 MHz against the 27.7 MHz of the
+bandwidth bench at tt.
+
+The first run at tt (``signoff sim signoff/bobpga.toml model --corner tt``) gave a
+unit gm of 131.5 uS at the differential port and a worst model error of -0.0001 dB.
+The output conductance is negative at every code, -0.17 uS a unit, because the
+cross-coupled pairs cancel slightly more than the loads' own conductance.
+
+Two findings of that run changed the bench and the model.
+
+- The project row on the output conductance first took the worst pair of all 49,
+  and read 1.95 % against its 2 % bound at 7/7, where fourteen units add their
+  conductance against a load of seven. That pair compares the conductance with the
+  wrong load. The row now takes every G1 code with the code-1 G2 load, as the
+  specification states it, and reads 1.10 % at tt.
+- With b = 0 the idle arrays' output conductance is negative (-0.15 uS at 100 kHz
+  at tt), so the first model, which gave NaN for a conductance that is not positive,
+  gave NaN at b = 0. The model now integrates its equation for either sign. A
+  negative conductance latches the outputs at the swing limits with the sign of the
+  input, with a hysteresis of about g vod_limit / gm1, which is what the transistors
+  do with G2 off. A case of the model's own bench covers it.
+
+5.1 Planted circuit faults
+--------------------------
+
+Each fault was first run on a copy of the project at tt with ``signoff sim``:
+
+- The shorted cascodes of the G1 unit of weight 1 raise that unit's gm by 8 % and put
+  about 10 uS of output conductance on the outputs whenever a is odd. The gain row
+  read 0.618 dB at 1/7 (missed), and the model parameters that the bench wrote give
+  an output conductance of 7.6 % (missed) against 1.10 % without the fault.
+- With the start-up device off refdrain, the supply ramp still started the bias (2.86
+  us at 1/1). After pd was released the bias stayed at zero current, and the startup
+  row read 1000 us.
+
+``signoff run --release signoff/bobpga.toml`` then caught all three faults at the
+three corners, as the following table shows. A fault is caught when its row misses
+at one corner or more.
+
+=========================  ==========================  ========  ========  ========
+Fault                      Row                         tt        slow      fast
+=========================  ==========================  ========  ========  ========
+shorted cascodes           gain (dB)                   0.618     -0.369    0.821
+shorted cascodes           output conductance (%)      7.61      5.39      9.67
+start-up device off        startup (us)                1000      1000      2.35
+=========================  ==========================  ========  ========  ========
+
+At slow the shorted cascodes lower the gain at odd a by less than the row allows,
+because the slow pair's own output conductance is lower. At fast, 85 C, the bias
+starts again after pd without its start-up device (2.35 us), so that corner alone
+would not catch the open start-up device; at slow the supply ramp takes 6.5 us and
+the release from pd never settles.
+
+5.2 Fine sweep with the model
+-----------------------------
+
+``make model-params model-sweep`` takes the tt parameters from the model bench
+(``signoff sim signoff/bobpga.toml model --corner tt``) and runs the model in Icarus
+through a 100 us two-tone record (9 and 11 MHz, 50 mV a tone at the output) at each
+of the 49 code pairs. The run took 1278 s on one core. Against 20log(a/b), the gain at
+9 and 11 MHz lay between -0.40 and +0.02 dB and between -0.60 and +0.02 dB. The worst
+pairs are those with b = 1, where the output pole sits near 27.5 MHz (-0.60 dB at 11
+MHz for 1/1, -0.55 dB for 7/1), and from b = 3 on every pair is within 0.05 dB. The
+products at 7 and 13 MHz were below -290 dBc, the floor of the arithmetic, because the
+model is linear below its swing limits. Its IM3 therefore says nothing, and the
+transistor figure (-42.5 dBc at tt) stands for the amplifier.
+

@@ -1,0 +1,347 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst -- bobpga programmable-gain amplifier
+.. ------------------------------------------------------------------------------
+
+======================================================
+bobpga, fully differential programmable-gain amplifier
+======================================================
+
+1. Description
+==============
+
+bobpga is a fully differential programmable-gain amplifier for the ADC input of a
+microcontroller in IHP SG13G2. Its gain is 20log(a/b), set by two 3-bit codes a and
+b from 1 to 7, so it spans -16.9 to +16.9 dB. It runs from a single 1.08 to 1.32 V
+supply on sg13_lv devices and drives the ADC's 1 pF per side directly, with at least
+20 MHz of bandwidth at the highest gain.
+
+The gain is the ratio of two transconductors built from one unit cell. G1 takes the
+input, and G2, whose input is joined to the output, forms the load. Each is an array
+of 1, 2 and 4 units whose tail currents are switched by its code, so the current
+density and the gm of a unit do not change with the code. A continuous-time
+common-mode loop holds the output common mode at the vocm pin, and a bias block with a
+start-up circuit sets the unit tail current near 25 uA over temperature. The code
+and shutdown bits are pins, and there is no control logic.
+
+The block diagram follows.
+
+.. code-block:: text
+
+                 vocm                        a2..a0        b2..b0     pd
+                  |                            |             |        |
+      inp ---+----|----------------------------+             |        |
+      inn ---|-+  |     +----------------+                   |        |
+             | |  |     |  G1: gm_array  |----+--------------|--------|------ outp
+             | +--|---->|  1 + 2 + 4     |----|--+-----------|--------|------ outn
+             +----|---->|  gm_unit       |    |  |           |        |
+                  |     +----------------+    |  |  +----------------+ |
+                  |                           +--|->|  G2: gm_array  | |
+                  |                           |  +->|  input from    | |
+                  |                           |  |  |  the output    | |
+                  |                           +--|--|                | |
+                  |                           |  +--|                | |
+                  |     +----------------+    |  |  +----------------+ |
+                  +---->|  cmfb          |<---+--+          ^ vcp      |
+                  |     |                |------------------+          |
+                  |     +----------------+                             |
+                  |     +----------------+   vbn, vbp, vcas            |
+                  +---->|  bias          |---------------------> units |
+                        |  pd            |<----------------------------+
+                        +----------------+
+
+2. Pins
+=======
+
+The pins are listed in the following table.
+
+==========  =========  ==========================================================
+Pin         Direction  Function
+==========  =========  ==========================================================
+inp, inn    input      differential input, common mode at vocm
+outp, outn  output     differential output to the ADC
+vocm        input      output common-mode reference
+a2..a0      input      G1 code, a2 the most significant bit; 0 turns G1 off
+b2..b0      input      G2 code, b2 the most significant bit; 0 turns G2 off
+pd          input      shutdown, active high
+vdd, vss    supply     supply and ground
+==========  =========  ==========================================================
+
+3. Operating conditions
+=======================
+
+Every figure of this datasheet holds under the conditions of the following table.
+
+===========================  ================================================
+Condition                    Value
+===========================  ================================================
+supply vdd                   1.08 to 1.32 V
+temperature                  -40 to 85 C
+vocm                         0.72 V (window at every corner 0.708 to 0.802 V)
+input common mode            vocm
+signal source                200 ohm per side
+load                         1 pF per side (ADC input)
+code and pd drive            CMOS levels through 1 kohm
+===========================  ================================================
+
+The vocm window is that of the unit bench (Design notes, section 1), where the tail
+stays saturated and the loads keep their headroom at the signal peak.
+
+4. Electrical characteristics
+=============================
+
+4.1 Normal operation
+--------------------
+
+The following table gives each row of the specification at the three sign-off
+corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff,
+1.32 V, 85 C, bcs passives). Each corner gives the worst figure of its bench (the
+worst code pair, for instance); min and max are the least and greatest of these over
+the three corners, and typ is tt.
+Every figure is from ``signoff run --release signoff/bobpga.toml`` on the drawn and
+extracted core (capacitance extraction) with the bias as a schematic and estimated
+wiring between them.
+
+===========================================  ======  =======  =======  =======  =======
+Parameter                                    Limit   Min      Typ      Max      Unit
+===========================================  ======  =======  =======  =======  =======
+gain error at 49 code pairs, 100 kHz         +-0.5   0.035    0.097    0.097    dB
+gain error through power-up and code         +-0.5   0.127    0.196    0.196    dB
+changes, 1 MHz (function bench)
+-3 dB bandwidth at 7/1                       >= 20   25.1     27.7     29.7     MHz
+IM3 at 7/1, 9 and 11 MHz, 200 mVpp out       <= -40  -43.0    -42.5    -41.9    dBc
+input noise at 1 MHz, 7/1                    <= 30   9.3      10.1     10.5     nV/rtHz
+offset sigma at 7/1, 30 samples              <= 4    2.39     2.40     2.40     mV
+power at 7/7, tt only                        <= 1.1           0.937             mW
+common-mode loop phase margin                >= 45   82.8     97.1     105.3    deg
+G2 loop phase margin                         >= 45   71.0     71.0     71.1     deg
+start-up after supply ramp and pd release    <= 5    1.78     2.00     2.89     us
+common-mode settling after a code step       <= 1    0.38     0.43     0.64     us
+model against transistors, 49 pairs          +-0.2   -0.0013  -0.0001  0.0002   dB
+output conductance, code-1 G2 load           <= 2    0.38     1.10     1.10     % of gm
+===========================================  ======  =======  =======  =======  =======
+
+The gain spread under mismatch is held at slow, as the specification sets it, over 30
+samples at each of the 49 code pairs. The worst sigma is 0.094 dB at code 1/1,
+against 0.133 dB (a 3-sigma spread of 0.4 dB). The stretch row of IM3, -46 dBc, is
+missed at every corner (section 3 of the Design notes). The common-mode settling and
+the output conductance are rows of the project: the ADC samples within 1 us of a gain
+change, and an output conductance of 2 % of the load's gm moves the gain by 0.17 dB.
+
+The next table gives the same rows at the five corners where supply, temperature and
+process cross: ss and ff at 85 C and 1.08 V, ff at -40 C and 1.08 V, and the two
+corners with resistors opposite to the transistors. They are from ``signoff run
+--release signoff/crossings.toml``, on the same extracted core.
+
+=======================================  ======  =======  =======  ====
+Parameter                                Limit   Min      Max      Unit
+=======================================  ======  =======  =======  ====
+gain error at 49 code pairs, 100 kHz     +-0.5   -0.396   0.158    dB
+gain error through the function bench    +-0.5   -0.329   0.282    dB
+-3 dB bandwidth at 7/1                   >= 20   21.1     35.8     MHz
+common-mode settling after a code step   <= 1    0.42     0.86     us
+=======================================  ======  =======  =======  ====
+
+4.2 Figures for integration
+---------------------------
+
+The following figures are beyond the rows of the specification. All are at tt on the
+extracted core, from ``make datasheet`` (``signoff sim doc/datasheet.toml BENCH
+--corner tt``), nominal unless the table says mismatch.
+
+=============================================  ========================  =========
+Parameter                                      Value                     Unit
+=============================================  ========================  =========
+supply current in shutdown (pd = 1, 7/7)       27.4 (27.1 to 28.1 over    nA
+                                               30 mismatch samples)
+outputs in shutdown                            2.8, both pulled to vss   mV
+PSRR at 1 MHz, 7/1, 30 mismatch samples        70.6 median, 60.9 worst   dB
+CMRR at 1 MHz, 7/1, 30 mismatch samples        63.4 median, 54.3 worst   dB
+THD at 1 MHz, 200 mVpp out, 7/1                -40.1 nominal; -37.8      dB
+                                               median, -31.1 worst over
+                                               30 mismatch samples
+input noise density at 1 MHz, 7/1              10.1                      nV/rtHz
+=============================================  ========================  =========
+
+PSRR and CMRR are the differential gain over the gain from the supply, or from the
+input common mode, to the differential output. The nominal netlist is nearly
+symmetric, so they are given under mismatch (93.5 dB and 87.7 dB nominal). THD is
+almost all third harmonic in the nominal run, in line with IM3. Under mismatch the
+second harmonic of the unbalanced pairs adds to it.
+
+4.3 Curves
+----------
+
+The plots below are made by ``doc/plots.py`` (``make datasheet``) at tt on the
+extracted core. Each names its run in its footer.
+
+.. image:: gain_vs_frequency.png
+
+Gain against frequency, at every b for a = 7 and at every a for b = 1.
+
+.. image:: gain_error.png
+
+Gain error against 20log(a/b) over the 49 code pairs at tt, slow and fast, from the
+gain bench of ``signoff run --release signoff/bobpga.toml``.
+
+.. image:: two_tone.png
+
+Output spectrum at 7/1 with two tones at 9 and 11 MHz and 200 mVpp in total.
+
+.. image:: noise.png
+
+Input-referred noise density at 7/1, source resistors noiseless.
+
+.. image:: startup.png
+
+Supply current and output common-mode error after a 1 us supply ramp at 7/1.
+
+5. Special states
+=================
+
+A code of 0 or shutdown leaves the amplifier in one of the states of the following
+table. The transistor column is from the function bench and from ``make datasheet``
+at tt; the model column is what model/bobpga.sv does.
+
+=========  ==============================================  ============================================
+State      Transistors                                     Model
+=========  ==============================================  ============================================
+a = 0      G1 off; outputs held at vocm by G2 and the      outputs at vocm
+           common-mode loop
+b = 0      G2 off, so the output has no load. The idle     open loop, gm1/(gm2 + go1 + go2) at b = 0;
+           arrays' output conductance is near zero or      with a negative conductance the outputs
+           negative, and the outputs run to the swing      run to the swing limits with the sign of
+           limits and latch                                the input and latch
+pd = 1     bias and every unit off; supply current 27 nA,  both outputs at vout_pd (the characterised
+           outputs about 3 mV                              shutdown level)
+=========  ==============================================  ============================================
+
+After pd is released the amplifier settles within the start-up time of section 4.1.
+After a = 0 or b = 0 the function bench measures the gain 1 us after the next code
+step at every corner.
+
+6. Layout
+=========
+
+The core (both arrays and the common-mode loop) is drawn by ``layout/core.py`` and
+measures 624.8 um by 111.4 um, 69607 um2. It has no DRC error and matches its
+schematic in LVS (``signoff run --release signoff/core.toml``). The bias is not drawn
+yet. Its wiring to the core is estimated at 30 fF on each bias line.
+
+.. image:: layout.png
+
+The array is one row of sixteen unit slots. The following pattern gives them from
+left to right, with D a dummy, A a G1 unit and B a G2 unit, and the digit the code
+bit weight. Each G1 group shares its centroid with the G2 group of the same weight,
+so a gradient along the row moves both arrays alike and the ratio a/b stays put.
+
+.. code-block:: text
+
+   D B4 A4 A2 B2 A4 B4 A1 B1 B4 A4 B2 A2 A4 B4 D
+
+The common-mode loop and its lag capacitor sit to the right of the array. Every pin
+is a Metal4 bus that runs below the array, with its pin at the left end (from the
+top: vss, vdd, vbn, vcp, vcas, vbp, a0 to a2, b0 to b2, cmo, vocm, pd). The outputs,
+inputs and the G2 inputs run across the array just above its lower edge.
+
+7. Model
+========
+
+model/bobpga.sv is a behavioural model with real values for chip simulations in
+Icarus Verilog 13. It is not for synthesis. Its pins are those of the transistor
+netlist without the supplies: inp, inn, vocm, outp and outn are real, and a2..a0,
+b2..b0 and pd are logic.
+
+The model solves c dvod/dt = gm1(a) (inp - inn) - g vod with g = gm2(b) + go1(a) +
+go2(b) and c = c1(a) + c2(b) + CLOAD/2, exactly for each time step (STEP, 0.25 ns by
+default). The outputs are vocm +- vod/2, each held within the swing limits, and the
+state is clamped so that it does not wind up. An X or Z on any code or pd pin, a
+missing or incomplete parameter file, or a non-positive capacitance drive both
+outputs to NaN, the unknown of a real value.
+
+The following table lists its parameters. The module parameters are CLOAD (load per
+side, 1 pF by default), STEP and PARAMS (the parameter file, or +bobpga_params=FILE).
+
+=============  =====  ===========================================================
+Parameter      Unit   Meaning
+=============  =====  ===========================================================
+gm1 a, gm2 b   S      transconductance of G1 at code a and of G2 at code b
+go1 a, go2 b   S      output conductance of each array at its code
+c1 a, c2 b     F      output capacitance of each array at its code
+vout_high      V      upper swing limit of an output
+vout_low       V      lower swing limit of an output
+vout_pd        V      both outputs in shutdown
+=============  =====  ===========================================================
+
+All conductances and capacitances are those of the differential output port. The
+model bench (``bench/model.py``) writes the file at each corner from the extracted core
+and bias. It drives the input, the G2 loop and the output port of the closed
+amplifier in turn at the codes a/1 and 1/b, reads the swing limits from a hard-driven
+run at 7/1 and the shutdown level from a run with pd high, and splits the part of the
+output admittance that both arrays share equally between them at 1/1. It then runs
+the model in Icarus at the 49 code pairs against bench/gain.sp on the transistors.
+The following table gives the agreement and the main parameters from ``signoff run
+--release signoff/bobpga.toml``.
+
+=====================================  =======  =======  =======  ====
+Figure                                 tt       slow     fast     Unit
+=====================================  =======  =======  =======  ====
+model minus transistor gain, worst     -0.0001  0.0002   -0.0013  dB
+gm of a unit (gm2 at b = 1)            131.5    140.4    128.7    uS
+upper swing limit                      0.925    1.025    0.956    V
+lower swing limit                      0.120    0.064    0.204    V
+=====================================  =======  =======  =======  ====
+
+``make model-sweep`` runs the model with the tt parameters through a two-tone record
+at every code pair, which is too long for CI (Design notes, section 5).
+
+8. Verification summary
+=======================
+
+CI (``.ci/run``) builds the core from its script and runs ``signoff run`` on the three
+configurations of signoff/. The following table gives what each judges.
+
+======================  =====================================================
+Configuration           What it judges
+======================  =====================================================
+signoff/bobpga.toml     every row of the specification and the project's rows
+                        at tt, slow and fast; offset over 30 mismatch samples at
+                        each corner and gain spread over 30 samples at slow; the
+                        model row; the planted circuit faults
+signoff/core.toml       DRC, LVS and the 7/1 bandwidth of the drawn core; the
+                        planted layout fault
+signoff/crossings.toml  function, gain, bandwidth and common-mode settling at
+                        the five crossing corners
+======================  =====================================================
+
+The planted faults are patches that a copy of the project gets, each with a first line
+saying that it is a deliberate test bug. Each must turn a passing row into a failing
+one, and the following table lists them. The amplifier has no logic, so it has no
+logic fault.
+
+===============================  ==========================  ==========================
+Fault                            Patch                       Must fail
+===============================  ==========================  ==========================
+a G1 unit with both cascodes     shorted_cascode.patch       gain row; the model
+shorted (drain joined to                                     bench's output
+source)                                                      conductance row
+bias start-up device left off    open_startup.patch          startup row
+refdrain
+an open output connection of     open_unit_connection.patch  LVS of the core
+one G1 unit
+===============================  ==========================  ==========================
+
+In ``signoff run --release signoff/bobpga.toml`` the shorted cascodes read 0.821 dB of
+gain error and 9.67 % of output conductance at fast, and the open start-up device 1000
+us of start-up at tt and slow, so each fault was caught. The layout fault failed LVS in
+``signoff run --release signoff/core.toml``.
+
+The project's own tests (``make tests``) run the benches' measurements against
+stand-ins with known answers, the model's self-checking Icarus bench and the model
+bench's arithmetic and decks against a linear stand-in. ``make crossings`` runs every
+bench at the crossing corners outside CI (Design notes, section 4).
+
+Nothing is pending: signoff/pending is empty, and every row of the specification is
+met at every corner that it names. The stretch row of IM3 (-46 dBc) is missed by 3.0
+to 4.1 dB and gates nothing. The bias is a schematic with estimated wiring to the
+drawn core, since the specification asks for the arrays and their common-mode loop to
+be drawn.
