@@ -352,6 +352,11 @@ of the specification.
   --schematic``), so the loss against the -46.7 dBc of the earlier unit came with
   the unit changes of section 2.7, not with the layout. Which of those changes
   costs it has not been separated.
+- ``.ci/run`` took 2617 s on a clean clone, against the 30 minutes that CI aims at
+  and the 20 minutes of the plan's estimate. The sign-off of ``signoff/bobpga.toml``
+  took 2022 s for its rows and 553 s for its faults, and most of it goes to the 30
+  gain samples at slow, whose operating points each need about 670 Newton iterations
+  of gmin stepping (section 2.11).
 - The stack margins at ff 85 C and 1.08 V and at ff with wcs resistors are 0.001 to
   0.012 V (section 1), with no room left to spare.
 
