@@ -1,11 +1,20 @@
 # ------------------------------------------------------------------------------
 # core.py -- drawn core, G1 and G2 arrays with cmfb
 # ------------------------------------------------------------------------------
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 KLAYOUT_PYTHON = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [KLAYOUT_PYTHON, KLAYOUT_PYTHON + "/pycell4klayout-api/source/python"]
+
+# The kit's PCell library writes each device module to <temp>/<module>_pre.py on
+# import and deletes it after loading, so two builds sharing a temp folder take
+# each other's files. Every run gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="core-layout-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db
 import sg13g2_pycell_lib  # registers SG13_dev
