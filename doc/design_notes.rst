@@ -329,6 +329,24 @@ At tt on the extracted core (``signoff sim signoff/bobpga.toml BENCH --corner tt
 the figures moved by at most 0.0003 dB of gain, 5 ns of settling and 0.0001 dB of
 IM3.
 
+2.12 Layout builds side by side
+-------------------------------
+
+A clean-clone run of ``.ci/run`` ended SIGNOFF FAIL on a revision that had passed
+before. The build of a planted fault (``make layout`` in signoff's copy of the
+project) died with FileNotFoundError on a module of the kit's PCell library. On
+import the library writes each device module that it preprocesses to
+``<temp folder>/<module>_pre.py`` and deletes it after loading, so two layout runs at
+once (signoff's fault builds, and the configurations that CI runs side by side) take
+each other's file. The verdict therefore depended on timing.
+
+``layout/core.py`` now gives every run a temp folder of its own before it imports the
+library, and removes it at exit. ``tests/test_layout_builds.py``, part of ``make
+tests``, starts ``make layout`` in three scratch copies of the project at once, 30
+times, and requires a GDS file from every build. With the fix taken out of
+``layout/core.py`` it failed 8 of 90 builds (FileNotFoundError on
+``via_stack_code_pre.py``), and with the fix it passed 90 of 90.
+
 3. Open budgets
 ===============
 
