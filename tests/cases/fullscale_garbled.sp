@@ -1,0 +1,8 @@
+* ------------------------------------------------------------------------------
+* fullscale_garbled.sp -- stand-in cut off before its outputs
+* ------------------------------------------------------------------------------
+* bench: fullscale
+* stand-in: stand_in_swing.sp
+* cut: 24
+* expect: fails
+.param polarity = 1 k_in = 0 k2 = 0 k3 = 4 k3a = 0 k4 = 0 k5 = 0 dip = 0 dip_start = 0 dip_end = 0
