@@ -10,4 +10,4 @@
 * expect: fullscale_in_7_1_mvpp 21.281 0.1
 * expect: fullscale_1_1_mvpp 191.33 0.5
 * expect: fullscale_mvpp 144.63 0.5
-.param polarity = 1 k_in = 0 k2 = 0 k3 = 4 k3a = 0.5 k4 = 0 k5 = 0 dip = 0 dip_start = 0 dip_end = 0
+.param polarity = 1 k_in = 0 k2 = 0 k3 = 4 k3a = 0.5 k4 = 0 k5 = 0 clip_pos = 10 clip_neg = 10 dip = 0 dip_start = 0 dip_end = 0

@@ -11,4 +11,4 @@
 * expect: fullscale_in_7_1_mvpp 28.571 0.1
 * expect: fullscale_in_1_1_mvpp 200 0.5
 * expect: fullscale_in_1_7_mvpp 1400 3
-.param polarity = 1 k_in = 0 k2 = 0.2 k3 = 0 k3a = 0 k4 = 0 k5 = 0 dip = 0 dip_start = 0 dip_end = 0
+.param polarity = 1 k_in = 0 k2 = 0.2 k3 = 0 k3a = 0 k4 = 0 k5 = 0 clip_pos = 10 clip_neg = 10 dip = 0 dip_start = 0 dip_end = 0

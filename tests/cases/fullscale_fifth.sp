@@ -9,4 +9,4 @@
 * expect: fullscale_1_1_mvpp 207.44 0.5
 * expect: fullscale_1_7_mvpp 207.41 0.5
 * expect: fullscale_in_1_1_mvpp 203.28 0.5
-.param polarity = 1 k_in = 0 k2 = 0 k3 = 0 k3a = 0 k4 = 0 k5 = 300 dip = 0 dip_start = 0 dip_end = 0
+.param polarity = 1 k_in = 0 k2 = 0 k3 = 0 k3a = 0 k4 = 0 k5 = 300 clip_pos = 10 clip_neg = 10 dip = 0 dip_start = 0 dip_end = 0

@@ -9,4 +9,4 @@
 * expect: fullscale_1_1_mvpp 186.32 0.5
 * expect: fullscale_1_7_mvpp 186.32 0.5
 * expect: fullscale_in_7_1_mvpp 26.616 0.1
-.param polarity = 1 k_in = 0 k2 = 0 k3 = 0 k3a = 0 k4 = 24 k5 = 0 dip = 0 dip_start = 0 dip_end = 0
+.param polarity = 1 k_in = 0 k2 = 0 k3 = 0 k3a = 0 k4 = 24 k5 = 0 clip_pos = 10 clip_neg = 10 dip = 0 dip_start = 0 dip_end = 0

@@ -12,4 +12,4 @@
 * expect: fullscale_in_1_1_mvpp 176.26 0.5
 * expect: fullscale_in_1_7_mvpp 176.26 0.5
 * expect: fullscale_mvpp 171.13 0.5
-.param polarity = 1 k_in = 5 k2 = 0 k3 = 0 k3a = 0 k4 = 0 k5 = 0 dip = 0 dip_start = 0 dip_end = 0
+.param polarity = 1 k_in = 5 k2 = 0 k3 = 0 k3a = 0 k4 = 0 k5 = 0 clip_pos = 10 clip_neg = 10 dip = 0 dip_start = 0 dip_end = 0

@@ -4,4 +4,4 @@
 * bench: fullscale
 * stand-in: stand_in_swing.sp
 * expect: fails
-.param polarity = 1 k_in = 0 k2 = 0 k3 = 0 k3a = 0 k4 = 0 k5 = 0 dip = 0 dip_start = 0 dip_end = 0
+.param polarity = 1 k_in = 0 k2 = 0 k3 = 0 k3a = 0 k4 = 0 k5 = 0 clip_pos = 10 clip_neg = 10 dip = 0 dip_start = 0 dip_end = 0
