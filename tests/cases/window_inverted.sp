@@ -1,0 +1,7 @@
+* ------------------------------------------------------------------------------
+* window_inverted.sp -- outputs swapped, exact magnitude
+* ------------------------------------------------------------------------------
+* bench: window
+* stand-in: stand_in_window.sp
+* expect: window_gain_error_db 1000 0
+.param polarity = -1 err_db = 0 slope_vocm = 0 slope_icm = 0
