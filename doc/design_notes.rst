@@ -158,6 +158,14 @@ The tail spans 23.2 to 26.6 uA over the sign-off corners (section 1), within 10 
 - ``sgn`` is an ngspice function, so it cannot be a parameter name.
 - A one-resistor .noise deck gave 5.53 nV/rtHz for the 1.84 kohm rppd degeneration
   resistor, which is its 4kTR, so the kit's poly resistor does make noise in .noise.
+- The full-scale bench raises the input by 1 dB every 1.5 us within one transient,
+  which it pauses at every step, and ends it at the first step past -40 dB THD.
+  Beyond full scale the output of today's unit grows faster than the input (the
+  overload bench at 7/1 and tt reads 641 mV of differential peak for 315 mV of
+  linear output), so later steps would only cost time.
+- ``alterparam`` takes effect only at the next ``reset``. The window bench reads
+  vocm and the input common mode back from the sources at each edge, and fails if
+  they are not the edge's.
 
 2.7 No room for pair and cascode at 85 C and 1.08 V
 ----------------------------------------------------
