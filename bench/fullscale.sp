@@ -54,7 +54,6 @@ bc5   c5  0 v = v(vod) * cos(2 * pi * 5 * {f_sig} * time)
 
 .option method=gear reltol=1e-4
 
-* KLU takes about a third off the transient.
 .option klu noopiter
 
 .control

@@ -35,7 +35,6 @@ bc1   c1  0 v = v(vod) * cos(2 * pi * {f_sig} * time)
 
 .option method=gear reltol=1e-4
 
-* KLU takes about a third off the transient.
 .option klu noopiter
 
 .control
