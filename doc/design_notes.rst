@@ -162,7 +162,10 @@ The tail spans 23.2 to 26.6 uA over the sign-off corners (section 1), within 10 
   which it pauses at every step, and ends it at the first step past -40 dB THD.
   Beyond full scale the output of today's unit grows faster than the input (the
   overload bench at 7/1 and tt reads 641 mV of differential peak for 315 mV of
-  linear output), so later steps would only cost time.
+  linear output), so later steps would only cost time. At its first pause
+  ngspice-45 prints "Too many iterations without convergence" in this deck, and
+  "pause requested" at the pauses after it. The transient goes on from the pause
+  at every step, and the bench checks that it reached the end of each step.
 - ``alterparam`` takes effect only at the next ``reset``. The window bench reads
   vocm and the input common mode back from the sources at each edge, and fails if
   they are not the edge's.
