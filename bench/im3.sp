@@ -43,18 +43,18 @@ alterparam amp9  = $&in9
 alterparam amp11 = $&in11
 reset
 
-* one period of the 1 MHz grid after 2 us of settling
-tran 0.5n 3u 0 0.5n
+* one period of the 1 MHz grid after 0.5 us of settling
+tran 0.5n 1.5u 0 0.5n
 set nfreqs = 14
 fourier 1e6 vod
-meas tran i7s  integ s7  from=2u to=3u
-meas tran i7c  integ c7  from=2u to=3u
-meas tran i9s  integ s9  from=2u to=3u
-meas tran i9c  integ c9  from=2u to=3u
-meas tran i11s integ s11 from=2u to=3u
-meas tran i11c integ c11 from=2u to=3u
-meas tran i13s integ s13 from=2u to=3u
-meas tran i13c integ c13 from=2u to=3u
+meas tran i7s  integ s7  from=0.5u to=1.5u
+meas tran i7c  integ c7  from=0.5u to=1.5u
+meas tran i9s  integ s9  from=0.5u to=1.5u
+meas tran i9c  integ c9  from=0.5u to=1.5u
+meas tran i11s integ s11 from=0.5u to=1.5u
+meas tran i11c integ c11 from=0.5u to=1.5u
+meas tran i13s integ s13 from=0.5u to=1.5u
+meas tran i13c integ c13 from=0.5u to=1.5u
 let a7  = 2e6 * sqrt(i7s^2  + i7c^2)
 let a9  = 2e6 * sqrt(i9s^2  + i9c^2)
 let a11 = 2e6 * sqrt(i11s^2 + i11c^2)
