@@ -329,6 +329,28 @@ At tt on the extracted core (``signoff sim signoff/bobpga.toml BENCH --corner tt
 the figures moved by at most 0.0003 dB of gain, 5 ns of settling and 0.0001 dB of
 IM3.
 
+A Newton attempt from zero at 1/1 and slow, run with gmin and source stepping turned
+off, ends in NaN at every node. The kit's rppd model (r3_cmc) warns that the voltage
+from its internal nodes to its body exceeds vmax, and KLU then finds the matrix
+singular at the internal node of one such resistor or at the NOI node of a PSP
+device. No node of the amplifier itself is left without a DC path once the
+operating point is found, since a .nodeset of the whole 1/1 solution converges in 4
+iterations. The same nodeset does not help at any other code pair. At 1/2, 2/1,
+3/5, 6/6, 7/4 and 7/7 Newton still fails within 500 iterations and gmin stepping
+takes 700 to 1400. Holding only the 143 nodes that agree within 20 mV between the
+1/1 and 6/6 solutions fails at 1/1 as well. Code pins that follow the AC frequency
+(``hertz``), so that one AC sweep steps the codes and re-solves the operating point
+from the previous one, give the same gains but fall to gmin stepping at every point,
+and crash ngspice with KLU. The gain bench is therefore unchanged.
+
+The two-tone transient has settled long before its measuring window. One slow run
+measured over windows from 0.5 us to 2 us after the start, and IM3 moved by 0.003
+dB. The bench now runs 1.5 us and measures from 0.5 to 1.5 us, and IM3 moved from
+-42.548 to -42.552 dBc at tt, -41.871 to -41.869 at slow and -43.011 to -43.009 at
+fast (``signoff sim signoff/bobpga.toml im3 --corner CORNER``, the former figures
+from the same decks with the former window). ``signoff sim signoff/bobpga.toml im3
+--corner slow`` took 128 s of CPU time before and 72 s after.
+
 2.12 Layout builds side by side
 -------------------------------
 
