@@ -347,6 +347,51 @@ times, and requires a GDS file from every build. With the fix taken out of
 ``layout/core.py`` it failed 8 of 90 builds (FileNotFoundError on
 ``via_stack_code_pre.py``), and with the fix it passed 90 of 90.
 
+2.13 Signal current range of the G2 unit
+----------------------------------------
+
+At 7/1 the single G2 unit carries the whole output signal current and the offset
+current of the seven G1 units. Full scale, the output swing at which THD at 1 MHz
+reaches -40 dB, was about 194 mVpp at 7/1 and slow, next to the 200 mVpp test level
+of the IM3 row. Past it the gain expands, because G2's transconductance falls as its
+pair steers more of the tail.
+
+The runs below change one thing at a time on the schematic at slow, 7/1. Each ran
+``signoff sim signoff/bobpga.toml im3 --corner slow --schematic`` in a scratch copy
+of the project with the one change, the same two-tone deck with a DC differential
+offset at the source (7 mV, the 3-sigma G1 offset referred to the input, and 2 mV),
+and a draft full-scale deck that raises a 1 MHz tone in 1 dB steps and reads THD from
+harmonics 2 to 5. Where a change moves Gmu, the degeneration resistor was set again so
+that the unit bench reads the same Gmu (276 to 282 uS against 280 uS) at slow.
+
+The following table gives the figures of each run.
+
+=====================================  ======  ======  ======  ======  =======  ======
+Change at slow, 7/1                    IM3     IM3     IM3     full    THD at   full
+                                       (dBc)   7 mV    2 mV    scale   200 mVpp scale
+                                               offset  offset  7/1     7/1 (dB) 1/1
+                                                               (mVpp)           (mVpp)
+=====================================  ======  ======  ======  ======  =======  ======
+none (present unit)                    -42.0   -26.9   -41.4   194     -39.3    273
+bleeders removed, loads 24u/2u         -43.3   -39.0   -42.9   206     -40.6    372
+canceller removed                      -39.1   -26.9   -38.7   171     -36.8    279
+ideal common-mode sense in the cmfb    -42.0   -26.9   -41.4   194     -39.4    278
+input switches as 1 ohm resistors      -42.0   -26.8   -41.4
+pair 12u/0.13u, XRD l=20u              -45.3   -30.5   -44.6   220     -42.4    293
+tails 18u/1u (+17 %), XRD l=18u        -51.0   -44.9   -50.4   269     -48.1    348
+=====================================  ======  ======  ======  ======  =======  ======
+
+The full-scale run with resistors for switches found no operating point and was
+stopped. The cmfb's sense and the input switches cost nothing. The 3-sigma offset
+takes 15 dB off IM3 with the bleeders in place, and 4 dB without them, because with
+the offset the signal peak cuts off the cascode (17.5 uA, tail less bleeder) before
+the pair reaches the end of its tail. Without that cut-off the limit is the pair,
+whose steering is set by its tail against Gmu. The canceller helps. Its tail-limited
+negative conductance falls at large swing, so the load conductance rises and partly
+offsets the expansion of G2. More degeneration at the same Gmu gives 3 dB, and 17 %
+more tail current with the resistor raised to hold Gmu gives 9 dB, as it raises the
+degeneration and the cascode current together.
+
 3. Open budgets
 ===============
 
