@@ -42,8 +42,8 @@ XMSREF   sense    enable   vss        vss sg13_lv_nmos w=0.3u l=80u  ng=1 as=0.0
 * ------------------------------------------------------------------------------
 * vbn line
 * ------------------------------------------------------------------------------
-XMNC     vbn      vocm     taildrain  vss sg13_lv_nmos w=3.15u l=0.13u ng=1 as=0.914p ad=0.914p ps=6.88u pd=6.88u ; half pair at vocm holds the replica tail at the tail's own VDS
-XMN      taildrain vbn     vss        vss sg13_lv_nmos w=8.4u l=1u  ng=2 as=2.44p ad=2.02p ps=18.0u pd=0.96u  ; half tail, 5 % wide for 25 uA at tt
+XMNC     vbn      vocm     taildrain  vss sg13_lv_nmos w=2.8u l=0.13u ng=1 as=0.812p ad=0.812p ps=6.18u pd=6.18u ; half pair at vocm holds the replica tail at the tail's own VDS
+XMN      taildrain vbn     vss        vss sg13_lv_nmos w=8.4u l=1u  ng=2 as=2.44p ad=2.02p ps=18.0u pd=0.96u  ; half of 16.8u, so the 18u tails carry 28.6 uA at tt
 XCN      vss      vbn      vss        vss sg13_lv_nmos w=60u l=10u ng=6 as=15.4p ad=14.4p  ps=43.08u pd=2.88u  ; 600 um2, 6.3 pF at slow
 
 * ------------------------------------------------------------------------------
@@ -55,8 +55,8 @@ XCN      vss      vbn      vss        vss sg13_lv_nmos w=60u l=10u ng=6 as=15.4p
 * with the corner, so the line is made fast rather than stiff. Twice the replica
 * current and half the decoupling cut its recovery time by four.
 XMLOAD   vbp       vbp     vdd        vdd sg13_lv_pmos w=48u   l=2u   ng=16 as=11.82p ad=11.52p ps=19.88u  pd=7.68u ; load and bleeder replica, 44 uA for a fast vbp
-XMCR     vbp       vcas    pairdrain  vss sg13_lv_nmos w=36u   l=1u   ng=8  as=9.09p  ad=8.64p  ps=22.04u pd=3.84u ; cascode at the unit's density
-XMPR     pairdrain vocm    tailnode   vss sg13_lv_nmos w=10.56u l=0.13u ng=4 as=2.798p ad=2.534p ps=12.68u pd=1.92u ; pair at 0.88 width
+XMCR     vbp       vcas    pairdrain  vss sg13_lv_nmos w=33u   l=1u   ng=8  as=8.332p  ad=7.92p  ps=20.54u pd=3.84u ; cascode at the unit's density
+XMPR     pairdrain vocm    tailnode   vss sg13_lv_nmos w=9.2u l=0.13u ng=4 as=2.438p ad=2.208p ps=11.32u pd=1.92u ; pair at 0.88 width
 XMTR     tailnode  vbn     vss        vss sg13_lv_nmos w=31.2u l=1u   ng=7  as=7.711p ad=7.711p ps=12.37u pd=12.37u ; 44 uA plus the vcas column, fingers as wide as the tail's
 XCP      vdd       vbp     vdd        vdd sg13_lv_pmos w=150u  l=10u  ng=15 as=36.5p ad=36.5p  ps=27.3u pd=27.3u   ; 1500 um2, 16.5 pF at slow
 
@@ -72,8 +72,8 @@ XMBOOST  vss       boost   vbp        vdd sg13_lv_pmos w=1u   l=0.5u ng=1 as=0.2
 * ------------------------------------------------------------------------------
 * vcas = vocm - VGS(pair) + I*XRDS + VGS(cascode). I*XRDS is the pair VDS,
 * about 0.23 V, and holds with the resistor corner because I goes as 1/R.
-XMCD     vcas      vcas    shift      vss sg13_lv_nmos w=5.12u l=1u ng=2 as=1.49p ad=1.23p ps=11.4u pd=0.96u  ; cascode replica at the unit's density
-XRDS     shift     tailnode vss rppd w=0.5u l=35.2u b=1                                                      ; about 37 kohm, splits the room between pair and cascode at 85 C
+XMCD     vcas      vcas    shift      vss sg13_lv_nmos w=4.7u l=1u ng=2 as=1.363p ad=1.128p ps=10.56u pd=0.96u  ; cascode replica at the unit's density
+XRDS     shift     tailnode vss rppd w=0.5u l=37.3u b=1                                                      ; about 39 kohm, splits the room between pair and cascode at 85 C
 XCC      vss       vcas    vss        vss sg13_lv_nmos w=10u l=10u  ng=1 as=2.9p  ad=2.9p  ps=20.58u pd=20.58u ; 100 um2, 1.2 pF
 
 * ------------------------------------------------------------------------------
