@@ -392,6 +392,70 @@ offsets the expansion of G2. More degeneration at the same Gmu gives 3 dB, and 1
 more tail current with the resistor raised to hold Gmu gives 9 dB, as it raises the
 degeneration and the cascode current together.
 
+2.14 First cut of a unit with a larger signal range
+----------------------------------------------------
+
+Full scale goes with the tail current over Gmu, and Gmu is held by the bandwidth at
+7/1, so the first cut raises the tail current within the power budget and takes the
+degeneration resistor up with it. The unit changes as follows.
+
+- The tails are 18u/1u instead of 16u/1u and carry 28.6 uA at tt (27.4 uA at slow),
+  17 % more, from the same vbn.
+- XRD is 2u by 18u (2.3 kohm) instead of 14u, which keeps Gmu within 1 % of its old
+  value at tt and slow and raises T from about 0.4 to 0.6.
+- The loads are 20u/2u instead of 16u/2u, so the extra tail current goes to the loads
+  and the injectors stay near 3 uA. The bleeders stay at 8u, and the cascode now
+  carries about 21 uA at tt instead of 17.7 uA.
+- The canceller is 0.19u/1u on a 0.43u/3u tail (was 0.15u and 0.34u) for the
+  conductance of the wider loads.
+- XCT is 7.0 um a side (73 fF) for the gate charge of the wider tails.
+- In the bias, XMNC (2.8u), XMPR (9.2u), XMCR (33u) and XMCD (4.7u) hold the pair
+  and cascode replicas at the new densities of the unit, and XRDS is 37.3u so that
+  the pair and the cascode share the room at ff, 85 C, 1.08 V.
+
+Removing the bleeders and widening the loads instead (24u or 28u) put 80 to 120 fF
+more on each output at 7/1 (unit bench at slow), which the bandwidth at ff with wcs
+resistors cannot take. The same current taken up by the injectors instead of wider
+loads left them at about 8 uA each, at the edge of their room at 85 C.
+
+The following table gives the unit bench of the first cut on the schematic
+(``signoff sim signoff/bobpga.toml unit --schematic`` with ``--corner slow``, ``--corner
+fast --at vdd=1.08``, ``--corner slow --at temp=85`` and ``--corner tt``, and
+``signoff sim crossings/bobpga.toml unit --schematic --corner ff_res_wcs``). The
+margins are those of section 1, at the 50 mV signal peak.
+
+================  ======  ======  ======  ======  ======
+Figure            tt      slow    ss 85   ff 85   ff res
+                                  1.08 V  1.08 V  wcs
+================  ======  ======  ======  ======  ======
+itail (uA)        28.7    27.4    27.0    29.7    23.9
+Gmu (uS)          263     278     237     255     214
+g / Gmu (%)       -0.30   -0.27   0.35    0.35    -0.21
+tail margin (V)   0.054   0.002   0.014   0.109   0.128
+pair margin (V)   0.051   0.088   0.053   0.005   0.004
+cascode margin    0.088   0.184   0.073   0.009   0.006
+load margin (V)   0.230   0.142   0.087   0.085   0.339
+Cout at 7/1 (fF)  385     392     412     500     467
+================  ======  ======  ======  ======  ======
+
+At 7/1 and slow on the schematic the first cut gave the following figures, against
+those of the present unit from section 2.13. IM3 is from ``signoff sim
+signoff/bobpga.toml im3 --corner slow --schematic`` and full scale from the draft
+full-scale deck at the same corner.
+
+================================  ========  =========
+Figure at slow, 7/1               present   first cut
+================================  ========  =========
+IM3 (dBc)                         -42.0     -53.1
+THD at 200 mVpp (dB)              -39.3     -49.9
+full scale at 7/1 (mVpp)          194       280
+full scale at 1/1 (mVpp)          273       340
+================================  ========  =========
+
+The bandwidth at 7/1 with ff and wcs resistors is 22.3 MHz on the schematic
+(``signoff sim crossings/bobpga.toml bandwidth --corner ff_res_wcs --schematic``),
+against 21.9 MHz for the present unit.
+
 3. Open budgets
 ===============
 
