@@ -454,7 +454,16 @@ full scale at 1/1 (mVpp)          273       340
 
 The bandwidth at 7/1 with ff and wcs resistors is 22.3 MHz on the schematic
 (``signoff sim crossings/bobpga.toml bandwidth --corner ff_res_wcs --schematic``),
-against 21.9 MHz for the present unit.
+against 21.9 MHz for the present unit. At tt on the schematic the power at 7/7 is
+1.073 mW (``signoff sim signoff/bobpga.toml power --corner tt --schematic``), against
+1.1 mW, and the worst gain error over the 49 code pairs is 0.185 dB at 7/1
+(``signoff sim signoff/bobpga.toml gain --corner tt --schematic``).
+
+Full scale at 7/1 and slow sits at the 280 mVpp target and not above it. The stack
+margins at ff, 85 C, 1.08 V and at ff with wcs resistors are 4 to 9 mV at the 50 mV
+peak, so at the 70 mV peak of 280 mVpp the pair and the cascode both fall about 15 mV
+short of room there. The other corners, the IM3 samples, the cm step settling with
+the new XCT and the stability rows have not been run on this cut.
 
 3. Open budgets
 ===============
