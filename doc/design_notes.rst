@@ -380,6 +380,124 @@ times, and requires a GDS file from every build. With the fix taken out of
 ``layout/core.py`` it failed 8 of 90 builds (FileNotFoundError on
 ``via_stack_code_pre.py``), and with the fix it passed 90 of 90.
 
+2.13 Signal current range of the G2 unit
+----------------------------------------
+
+At 7/1 the single G2 unit carries the whole output signal current and the offset
+current of the seven G1 units. Full scale, the output swing at which THD at 1 MHz
+reaches -40 dB, was about 194 mVpp at 7/1 and slow, next to the 200 mVpp test level
+of the IM3 row. Past it the gain expands, because G2's transconductance falls as its
+pair steers more of the tail.
+
+The runs below change one thing at a time on the schematic at slow, 7/1. Each ran
+``signoff sim signoff/bobpga.toml im3 --corner slow --schematic`` in a scratch copy
+of the project with the one change, the same two-tone deck with a DC differential
+offset at the source (7 mV, the 3-sigma G1 offset referred to the input, and 2 mV),
+and a draft full-scale deck that raises a 1 MHz tone in 1 dB steps and reads THD from
+harmonics 2 to 5. Where a change moves Gmu, the degeneration resistor was set again so
+that the unit bench reads the same Gmu (276 to 282 uS against 280 uS) at slow.
+
+The following table gives the figures of each run.
+
+=====================================  ======  ======  ======  ======  =======  ======
+Change at slow, 7/1                    IM3     IM3     IM3     full    THD at   full
+                                       (dBc)   7 mV    2 mV    scale   200 mVpp scale
+                                               offset  offset  7/1     7/1 (dB) 1/1
+                                                               (mVpp)           (mVpp)
+=====================================  ======  ======  ======  ======  =======  ======
+none (present unit)                    -42.0   -26.9   -41.4   194     -39.3    273
+bleeders removed, loads 24u/2u         -43.3   -39.0   -42.9   206     -40.6    372
+canceller removed                      -39.1   -26.9   -38.7   171     -36.8    279
+ideal common-mode sense in the cmfb    -42.0   -26.9   -41.4   194     -39.4    278
+input switches as 1 ohm resistors      -42.0   -26.8   -41.4
+pair 12u/0.13u, XRD l=20u              -45.3   -30.5   -44.6   220     -42.4    293
+tails 18u/1u (+17 %), XRD l=18u        -51.0   -44.9   -50.4   269     -48.1    348
+=====================================  ======  ======  ======  ======  =======  ======
+
+The full-scale run with resistors for switches found no operating point and was
+stopped. The cmfb's sense and the input switches cost nothing. The 3-sigma offset
+takes 15 dB off IM3 with the bleeders in place, and 4 dB without them, because with
+the offset the signal peak cuts off the cascode (17.5 uA, tail less bleeder) before
+the pair reaches the end of its tail. Without that cut-off the limit is the pair,
+whose steering is set by its tail against Gmu. The canceller helps. Its tail-limited
+negative conductance falls at large swing, so the load conductance rises and partly
+offsets the expansion of G2. More degeneration at the same Gmu gives 3 dB, and 17 %
+more tail current with the resistor raised to hold Gmu gives 9 dB, as it raises the
+degeneration and the cascode current together.
+
+2.14 First cut of a unit with a larger signal range
+----------------------------------------------------
+
+Full scale goes with the tail current over Gmu, and Gmu is held by the bandwidth at
+7/1, so the first cut raises the tail current within the power budget and takes the
+degeneration resistor up with it. The unit changes as follows.
+
+- The tails are 18u/1u instead of 16u/1u and carry 28.6 uA at tt (27.4 uA at slow),
+  17 % more, from the same vbn.
+- XRD is 2u by 18u (2.3 kohm) instead of 14u, which keeps Gmu within 1 % of its old
+  value at tt and slow and raises T from about 0.4 to 0.6.
+- The loads are 20u/2u instead of 16u/2u, so the extra tail current goes to the loads
+  and the injectors stay near 3 uA. The bleeders stay at 8u, and the cascode now
+  carries about 21 uA at tt instead of 17.7 uA.
+- The canceller is 0.19u/1u on a 0.43u/3u tail (was 0.15u and 0.34u) for the
+  conductance of the wider loads.
+- XCT is 7.0 um a side (73 fF) for the gate charge of the wider tails.
+- In the bias, XMNC (2.8u), XMPR (9.2u), XMCR (33u) and XMCD (4.7u) hold the pair
+  and cascode replicas at the new densities of the unit, and XRDS is 37.3u so that
+  the pair and the cascode share the room at ff, 85 C, 1.08 V.
+
+Removing the bleeders and widening the loads instead (24u or 28u) put 80 to 120 fF
+more on each output at 7/1 (unit bench at slow), which the bandwidth at ff with wcs
+resistors cannot take. The same current taken up by the injectors instead of wider
+loads left them at about 8 uA each, at the edge of their room at 85 C.
+
+The following table gives the unit bench of the first cut on the schematic
+(``signoff sim signoff/bobpga.toml unit --schematic`` with ``--corner slow``, ``--corner
+fast --at vdd=1.08``, ``--corner slow --at temp=85`` and ``--corner tt``, and
+``signoff sim crossings/bobpga.toml unit --schematic --corner ff_res_wcs``). The
+margins are those of section 1, at the 50 mV signal peak.
+
+================  ======  ======  ======  ======  ======
+Figure            tt      slow    ss 85   ff 85   ff res
+                                  1.08 V  1.08 V  wcs
+================  ======  ======  ======  ======  ======
+itail (uA)        28.7    27.4    27.0    29.7    23.9
+Gmu (uS)          263     278     237     255     214
+g / Gmu (%)       -0.30   -0.27   0.35    0.35    -0.21
+tail margin (V)   0.054   0.002   0.014   0.109   0.128
+pair margin (V)   0.051   0.088   0.053   0.005   0.004
+cascode margin    0.088   0.184   0.073   0.009   0.006
+load margin (V)   0.230   0.142   0.087   0.085   0.339
+Cout at 7/1 (fF)  385     392     412     500     467
+================  ======  ======  ======  ======  ======
+
+At 7/1 and slow on the schematic the first cut gave the following figures, against
+those of the present unit from section 2.13. IM3 is from ``signoff sim
+signoff/bobpga.toml im3 --corner slow --schematic`` and full scale from the draft
+full-scale deck at the same corner.
+
+================================  ========  =========
+Figure at slow, 7/1               present   first cut
+================================  ========  =========
+IM3 (dBc)                         -42.0     -53.1
+THD at 200 mVpp (dB)              -39.3     -49.9
+full scale at 7/1 (mVpp)          194       280
+full scale at 1/1 (mVpp)          273       340
+================================  ========  =========
+
+The bandwidth at 7/1 with ff and wcs resistors is 22.3 MHz on the schematic
+(``signoff sim crossings/bobpga.toml bandwidth --corner ff_res_wcs --schematic``),
+against 21.9 MHz for the present unit. At tt on the schematic the power at 7/7 is
+1.073 mW (``signoff sim signoff/bobpga.toml power --corner tt --schematic``), against
+1.1 mW, and the worst gain error over the 49 code pairs is 0.185 dB at 7/1
+(``signoff sim signoff/bobpga.toml gain --corner tt --schematic``).
+
+Full scale at 7/1 and slow sits at the 280 mVpp target and not above it. The stack
+margins at ff, 85 C, 1.08 V and at ff with wcs resistors are 4 to 9 mV at the 50 mV
+peak, so at the 70 mV peak of 280 mVpp the pair and the cascode both fall about 15 mV
+short of room there. The other corners, the IM3 samples, the cm step settling with
+the new XCT and the stability rows have not been run on this cut.
+
 3. Open budgets
 ===============
 
