@@ -12,9 +12,9 @@
 .param thd_limit = -40
 
 * first step of each code as nominal differential output (Vpp)
-.param start_7_1 = 0.1
-.param start_1_1 = 0.14
-.param start_1_7 = 0.01
+.param start_7_1 = 0.16
+.param start_1_1 = 0.25
+.param start_1_7 = 0.016
 
 .csparam hold      = {hold}
 .csparam step_db   = {step_db}

@@ -3,6 +3,10 @@
 * ------------------------------------------------------------------------------
 .include bench/fixture.inc
 .param amp9 = 5m amp11 = 5m
+.param settle = 0.25u window = 0.5u t_stop = {settle + window}
+.csparam settle = {settle}
+.csparam window = {window}
+.csparam t_stop = {t_stop}
 
 * two tones per side; amplitudes are peak differential at the source
 vdd   vdd  0 {vdd}
@@ -43,22 +47,30 @@ alterparam amp9  = $&in9
 alterparam amp11 = $&in11
 reset
 
-* one period of the 1 MHz grid after 0.5 us of settling
-tran 0.5n 1.5u 0 0.5n
-set nfreqs = 14
-fourier 1e6 vod
-meas tran i7s  integ s7  from=0.5u to=1.5u
-meas tran i7c  integ c7  from=0.5u to=1.5u
-meas tran i9s  integ s9  from=0.5u to=1.5u
-meas tran i9c  integ c9  from=0.5u to=1.5u
-meas tran i11s integ s11 from=0.5u to=1.5u
-meas tran i11c integ c11 from=0.5u to=1.5u
-meas tran i13s integ s13 from=0.5u to=1.5u
-meas tran i13c integ c13 from=0.5u to=1.5u
-let a7  = 2e6 * sqrt(i7s^2  + i7c^2)
-let a9  = 2e6 * sqrt(i9s^2  + i9c^2)
-let a11 = 2e6 * sqrt(i11s^2 + i11c^2)
-let a13 = 2e6 * sqrt(i13s^2 + i13c^2)
+* The four frequencies are odd multiples of 1 MHz, so every sum and difference of
+* two of them has a whole number of periods in a 0.5 us window.
+tran 0.5n $&t_stop 0 0.5n
+let scale = 2 / window
+foreach name i7s i7c i9s i9c i11s i11c i13s i13c
+  let $name = 1e99
+end
+meas tran i7s  integ s7  from=$&settle to=$&t_stop
+meas tran i7c  integ c7  from=$&settle to=$&t_stop
+meas tran i9s  integ s9  from=$&settle to=$&t_stop
+meas tran i9c  integ c9  from=$&settle to=$&t_stop
+meas tran i11s integ s11 from=$&settle to=$&t_stop
+meas tran i11c integ c11 from=$&settle to=$&t_stop
+meas tran i13s integ s13 from=$&settle to=$&t_stop
+meas tran i13c integ c13 from=$&settle to=$&t_stop
+foreach name i7s i7c i9s i9c i11s i11c i13s i13c
+  if abs($name) > 1e90
+    echo "Error: im3: measure $name failed"
+  end
+end
+let a7  = scale * sqrt(i7s^2  + i7c^2)
+let a9  = scale * sqrt(i9s^2  + i9c^2)
+let a11 = scale * sqrt(i11s^2 + i11c^2)
+let a13 = scale * sqrt(i13s^2 + i13c^2)
 let tone = (a9 + a11) / 2
 let im3_dbc = 20 * log10(max(a7, a13) / tone)
 let tone_mv = tone * 1e3

@@ -5,7 +5,7 @@
 
 module model_gain;
 
-  parameter  real VOCM   = 0.72;     // V, +vocm= overrides
+  parameter  real VOCM   = 0.69;     // V, +vocm= overrides
   localparam real FREQ   = 100e3;    // Hz
   localparam real VID    = 10e-3;    // V, peak differential
   localparam real SETTLE = 2e-6;     // s, after each code change

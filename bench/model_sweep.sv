@@ -5,7 +5,7 @@
 
 module model_sweep;
 
-  parameter  real VOCM     = 0.72;     // V, +vocm= overrides
+  parameter  real VOCM     = 0.69;     // V, +vocm= overrides
   localparam real TONE_OUT = 50e-3;    // V, peak differential per tone at the output
   localparam real DT_NS    = 0.25;     // sample and input step
   localparam int  GRID     = 4000;     // samples per period of 1 MHz

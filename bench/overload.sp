@@ -6,7 +6,7 @@
 * Input amplitudes in Vpp differential. fullscale_in is the full-scale input at
 * 7/1 that the datasheet states, and must be retyped when that figure changes.
 .param f_sig        = 1Meg
-.param fullscale_in = 30m
+.param fullscale_in = 36m
 .param small        = 4m
 .param big          = {3 * fullscale_in}
 .param over_start   = 2u
@@ -15,6 +15,7 @@
 .csparam small      = {small}
 .csparam over_start = {over_start}
 .csparam over_end   = {over_end}
+.csparam vdd_pin    = {vdd}
 
 * Both edges fall on zero crossings of the sine, so the input stays continuous.
 vdd   vdd  0 {vdd}
@@ -96,7 +97,21 @@ if failed = 0
   else
     let gain_error_db = db(in_phase)
     let gain_db = db(4e6 * sqrt(before_sq) / small)
-    let vod_peak_mv = 1e3 * max(vod_max, -vod_min)
+    let vod_peak_mv = 1e3 * vod_max
+    if -vod_min > vod_max
+      let vod_peak_mv = -1e3 * vod_min
+    end
+
+    * both outputs against the swing the datasheet states
+    let out_low_v = outp_low
+    if outn_low < outp_low
+      let out_low_v = outn_low
+    end
+    let out_high_v = outp_high
+    if outn_high > outp_high
+      let out_high_v = outn_high
+    end
+    let headroom_v = vdd_pin - out_high_v
     echo "overload_gain_db = $&gain_db"
     echo "overload_gain_error_db = $&gain_error_db"
     echo "overload_vod_peak_mv = $&vod_peak_mv"
@@ -104,6 +119,8 @@ if failed = 0
     echo "overload_outp_high_v = $&outp_high"
     echo "overload_outn_low_v = $&outn_low"
     echo "overload_outn_high_v = $&outn_high"
+    echo "overload_out_low_v = $&out_low_v"
+    echo "overload_headroom_v = $&headroom_v"
   end
 end
 .endc

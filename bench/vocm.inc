@@ -1,4 +1,4 @@
 * ------------------------------------------------------------------------------
 * vocm.inc -- output common-mode reference for every bench
 * ------------------------------------------------------------------------------
-.param vocm = 0.72
+.param vocm = 0.69

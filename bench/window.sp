@@ -5,9 +5,9 @@
 
 * edges; the input common mode is an offset from vocm
 .param vocm_low   = 0.67
-.param vocm_high  = 0.77
-.param icm_low    = -0.1
-.param icm_high   = 0.1
+.param vocm_high  = 0.71
+.param icm_low    = -0.04
+.param icm_high   = 0.04
 .param icm_offset = 0
 
 .csparam vocm_low  = {vocm_low}

@@ -10,11 +10,11 @@ XMEN2 enbb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1
 XMEP2 enbb enb vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
 
 * tails, one per source
-XMT1  sp  tg  vss vss sg13_lv_nmos w=18u  l=1u    ng=4 as=4.77p  ad=4.32p  ps=20.12u pd=1.92u  ; 18u for 28.6 uA at tt, the G2 unit's signal range at 7/1
+XMT1  sp  tg  vss vss sg13_lv_nmos w=18u  l=1u    ng=4 as=4.77p  ad=4.32p  ps=20.12u pd=1.92u  ; 18u for 28.6 uA at tt, the signal range of the G2 unit at 7/1
 XMT2  sn  tg  vss vss sg13_lv_nmos w=18u  l=1u    ng=4 as=4.77p  ad=4.32p  ps=20.12u pd=1.92u  ; same device as the bias replica on vbn
 
 * degeneration
-XRD   sp  sn  vss rppd w=2u l=18u b=0                                                          ; 2.3 kohm holds Gmu with the larger tails, T = n gm Rd / 2 near 0.6
+XRD   sp  sn  vss rppd w=2u l=16u b=0                                                          ; 2.1 kohm, the most that leaves 20 MHz at ff with wcs resistors
 
 * input pair
 XM1   dn  gp  sp  vss sg13_lv_nmos w=6u   l=0.13u ng=2 as=1.74p  ad=1.44p  ps=13.2u pd=0.96u  ; short-channel threshold gives the stack its room at 85 C
@@ -25,16 +25,16 @@ XM3   outn vcas dn vss sg13_lv_nmos w=16u l=1u    ng=4 as=4.24p  ad=3.84p  ps=18
 XM4   outp vcas dp vss sg13_lv_nmos w=16u l=1u    ng=4 as=4.24p  ad=3.84p  ps=18.1u pd=1.92u  ; L=1u for gm ro near 20
 
 * bleeders into the cascode sources
-* A quarter of the PMOS current enters below the cascodes, so the loads carry less and
+* A fifth of the PMOS current enters below the cascodes, so the loads carry less and
 * add less conductance, and the cascode shields the bleeders' own. The cascode carries
-* the rest of the tail, 21 uA at tt, and the G2 unit at 7/1 swings 18 uA at 280 mVpp,
-* so more bleed would cut the cascode off below full scale.
-XM9   dp  lg  vdd vdd sg13_lv_pmos w=8u   l=2u    ng=2 as=2.32p  ad=1.92p  ps=17.2u pd=0.96u  ; 0.4 of the load W on the same gate, 7.3 uA
-XM10  dn  lg  vdd vdd sg13_lv_pmos w=8u   l=2u    ng=2 as=2.32p  ad=1.92p  ps=17.2u pd=0.96u
+* the rest of the tail, 23 uA at tt, and more bleed would cut it off at the G2 signal
+* peak of full scale at 7/1 with G1's offset current on top.
+XM9   dp  lg  vdd vdd sg13_lv_pmos w=6u   l=2u    ng=2 as=1.74p  ad=1.44p  ps=13.16u pd=0.96u  ; 0.27 of the load W on the same gate, 5.5 uA
+XM10  dn  lg  vdd vdd sg13_lv_pmos w=6u   l=2u    ng=2 as=1.74p  ad=1.44p  ps=13.16u pd=0.96u
 
 * loads
-XM5   outp lg vdd vdd sg13_lv_pmos w=20u  l=2u    ng=5 as=5p  ad=5p  ps=10.5u pd=10.5u  ; L=2u for output resistance, W for 0.2 V overdrive at 18.3 uA
-XM6   outn lg vdd vdd sg13_lv_pmos w=20u  l=2u    ng=5 as=5p  ad=5p  ps=10.5u pd=10.5u
+XM5   outp lg vdd vdd sg13_lv_pmos w=22u  l=2u    ng=4 as=5.83p  ad=5.28p  ps=24.12u pd=1.92u  ; L=2u for output resistance, W for 0.2 V overdrive at 20 uA
+XM6   outn lg vdd vdd sg13_lv_pmos w=22u  l=2u    ng=4 as=5.83p  ad=5.28p  ps=24.12u pd=1.92u
 
 * common-mode injectors
 XM7   outp cg vdd vdd sg13_lv_pmos w=2u   l=3u    ng=1 as=0.58p  ad=0.58p  ps=4.58u pd=4.58u  ; 3 uA, L=3u for output resistance at 0.3 V VSD
@@ -42,7 +42,7 @@ XM8   outn cg vdd vdd sg13_lv_pmos w=2u   l=3u    ng=1 as=0.58p  ad=0.58p  ps=4.
 
 * output conductance cancellation
 * A weak cross-coupled pair gives -gm/2 per side against the conductance of the loads,
-* injectors and cascodes, leaving g / Gmu within 0.36 % over the corners. It scales with the code like the error it
+* injectors and cascodes, leaving g / Gmu within 0.41 % over the corners. It scales with the code like the error it
 * cancels and stays far below Gmu, so the output stays stable.
 XMX1  outp outn sx vss sg13_lv_nmos w=0.19u l=1u  ng=1 as=0.0551p ad=0.0551p ps=0.96u pd=0.96u  ; narrow, so moderate inversion flattens gm over temperature
 XMX2  outn outp sx vss sg13_lv_nmos w=0.19u l=1u  ng=1 as=0.0551p ad=0.0551p ps=0.96u pd=0.96u

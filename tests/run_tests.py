@@ -7,7 +7,8 @@
 A case replaces the amplifier by a stand-in subcircuit, so the bench's own
 measurement code is exercised on a signal whose answer is known. A case may keep
 some of the amplifier's netlists (keep:) and may cut its stand-in short after a
-number of lines (cut:) to garble it. Cases listed in tests/misses are known
+number of lines (cut:) to garble it, and may pin deck parameters (set:) to the
+values that its expectations were worked out for. Cases listed in tests/misses are known
 misses: they are run and printed, and do not fail the run. Any other failing
 case, a missing tool or a crash fails it.
 """
@@ -29,9 +30,9 @@ RUN_LIMIT_S = 900
 
 def read_case(path):
     """Header lines of a case: bench, stand-in, models, kept netlists, cut and expectations."""
-    case = {"expect": [], "fails": False, "models": None, "keep": [], "cut": None}
+    case = {"expect": [], "fails": False, "models": None, "keep": [], "cut": None, "set": []}
     for line in open(path):
-        m = re.match(r"\*\s*(bench|stand-in|models|expect|keep|cut):\s*(.*\S)", line)
+        m = re.match(r"\*\s*(bench|stand-in|models|expect|keep|cut|set):\s*(.*\S)", line)
         if not m:
             continue
         key, value = m.groups()
@@ -42,6 +43,8 @@ def read_case(path):
             case["expect"].append((name, float(target), float(tol)))
         elif key == "keep":
             case["keep"] += value.split()
+        elif key == "set":
+            case["set"] += value.split()
         elif key == "cut":
             case["cut"] = int(value)
         else:
@@ -83,7 +86,12 @@ def build_deck(case, case_path):
     if case["cut"] is not None and not 0 < case["cut"] < len(stand_in):
         raise ValueError(f"{case_path}: cut {case['cut']} leaves the stand-in whole or empty")
     body += stand_in[:case["cut"]]
-    return "".join(lines[:1] + body + lines[1:])
+
+    # parameters that the case's expectations were worked out for, after the
+    # deck's own, since ngspice keeps the last definition
+    pinned = [f".param {item}\n" for item in case["set"]]
+    end = max(i for i, line in enumerate(lines) if re.match(r"\.end\s*$", line, re.I))
+    return "".join(lines[:1] + body + lines[1:end] + pinned + lines[end:])
 
 
 def spiceinit(folder, models):

@@ -6,6 +6,7 @@
 * 27.5 to 55 mVpp. The 4 mVpp signal is compressed by 3 k3 A2 / 4 alike before and
 * after.
 * bench: overload
+* set: vocm=0.72 fullscale_in=30m
 * stand-in: stand_in_swing.sp
 * expect: overload_vod_peak_mv 192.45 0.1
 * expect: overload_outp_high_v 0.81623 0.0001

@@ -2,6 +2,7 @@
 * overload_garbled.sp -- stand-in cut off before its outputs
 * ------------------------------------------------------------------------------
 * bench: overload
+* set: vocm=0.72 fullscale_in=30m
 * stand-in: stand_in_swing.sp
 * cut: 26
 * expect: fails

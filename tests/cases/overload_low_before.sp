@@ -4,6 +4,7 @@
 * The gain read from 1 to 2 us is 0.98 of the final one, so the error after the
 * overload is +0.1755 dB.
 * bench: overload
+* set: vocm=0.72 fullscale_in=30m
 * stand-in: stand_in_swing.sp
 * expect: overload_gain_db 16.7265 0.001
 * expect: overload_gain_error_db 0.1755 0.001

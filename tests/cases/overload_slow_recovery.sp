@@ -4,6 +4,7 @@
 * The overload runs from 2 to 5 us and the gain is read again from 6 to 7 us, so
 * the whole period sees 20log(0.98).
 * bench: overload
+* set: vocm=0.72 fullscale_in=30m
 * stand-in: stand_in_swing.sp
 * expect: overload_gain_db 16.902 0.001
 * expect: overload_gain_error_db -0.1755 0.001

@@ -7,6 +7,7 @@
 * 0.55 - 0.12782, load 1.2 - 0.72 - 0.05 - 0.23468, and a window from 0.41 + 0.23893 to
 * 1.15 - 0.23468 V. At 7/1 the output sees 7 * 50 + 80 + 6 * 50 = 730 fF.
 * bench: unit
+* set: vocm=0.72
 * stand-in: stand_in_unit.sp
 * models: tt
 * expect: itail_ua 85.201 0.01

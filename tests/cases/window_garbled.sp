@@ -2,6 +2,7 @@
 * window_garbled.sp -- stand-in cut off before its outputs
 * ------------------------------------------------------------------------------
 * bench: window
+* set: vocm=0.72 vocm_low=0.67 vocm_high=0.77 icm_low=-0.1 icm_high=0.1
 * stand-in: stand_in_window.sp
 * cut: 18
 * expect: fails
