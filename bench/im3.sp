@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 .include bench/fixture.inc
 .param amp9 = 5m amp11 = 5m
-.param settle = 0.25u window = 0.5u t_stop = {settle + window}
+.param settle = 0.25u window = 1u t_stop = {settle + window}
 .csparam settle = {settle}
 .csparam window = {window}
 .csparam t_stop = {t_stop}
@@ -47,8 +47,8 @@ alterparam amp9  = $&in9
 alterparam amp11 = $&in11
 reset
 
-* The four frequencies are odd multiples of 1 MHz, so every sum and difference of
-* two of them has a whole number of periods in a 0.5 us window.
+* one period of the 1 MHz grid, so that the output's offset and its even-order
+* products fall between the bins
 tran 0.5n $&t_stop 0 0.5n
 let scale = 2 / window
 foreach name i7s i7c i9s i9c i11s i11c i13s i13c
