@@ -5,7 +5,7 @@
 
 * amplitude steps
 .param f_sig     = 1Meg
-.param settle    = 0.5u
+.param settle    = 0.25u
 .param hold      = {settle + 1u}
 .param step_db   = 1
 .param max_steps = 30

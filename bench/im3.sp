@@ -49,7 +49,7 @@ reset
 
 * one period of the 1 MHz grid, so that the output's offset and its even-order
 * products fall between the bins
-tran 0.5n $&t_stop 0 0.5n
+tran 1n $&t_stop 0 1n
 let scale = 2 / window
 foreach name i7s i7c i9s i9c i11s i11c i13s i13c
   let $name = 1e99

@@ -19,7 +19,7 @@ vpd   ppd  0 0
 * The first Newton attempt always meets a singular matrix (the kit resistors'
 * internal nodes), so each operating point goes straight to gmin stepping. KLU
 * halves the time again; it is kept out of the noise bench, where it fails.
-.option klu noopiter
+.option klu noopiter gminfactor=5
 
 .control
 save outp outn

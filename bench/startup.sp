@@ -56,7 +56,10 @@ foreach code 11 71 77
   let target = (av + bv) * $idd_unit + $idd_fixed
   set target = "$&target"
   reset
-  tran 20n 25u
+
+  * At slow and 7/7 a 20 ns step stalls at the pd release edge (timestep too small
+  * at inp), so the step is held to 10 ns.
+  tran 20n 25u 0 10n
 
   * final supply current of each window, before shutdown and at the end
   meas tran idd_ramp avg vdd#branch from=9u to=10u

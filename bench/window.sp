@@ -6,8 +6,8 @@
 * edges; the input common mode is an offset from vocm
 .param vocm_low   = 0.67
 .param vocm_high  = 0.71
-.param icm_low    = -0.04
-.param icm_high   = 0.04
+.param icm_low    = -0.035
+.param icm_high   = 0.035
 .param icm_offset = 0
 
 .csparam vocm_low  = {vocm_low}

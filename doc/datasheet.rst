@@ -20,7 +20,7 @@ input, and G2, whose input is joined to the output, forms the load. Each is an a
 of 1, 2 and 4 units whose tail currents are switched by its code, so the current
 density and the gm of a unit do not change with the code. A continuous-time
 common-mode loop holds the output common mode at the vocm pin, and a bias block with a
-start-up circuit sets the unit tail current near 25 uA over temperature. The code
+start-up circuit sets the unit tail current near 28.6 uA over temperature. The code
 and shutdown bits are pins, and there is no control logic.
 
 The block diagram follows.
@@ -76,15 +76,19 @@ Condition                    Value
 ===========================  ================================================
 supply vdd                   1.08 to 1.32 V
 temperature                  -40 to 85 C
-vocm                         0.72 V (window at every corner 0.708 to 0.802 V)
-input common mode            vocm
+vocm                         0.69 V, 0.67 to 0.71 V at every corner
+input common mode            within 40 mV of vocm
+differential output          full scale at each code, table of section 4.2
 signal source                200 ohm per side
 load                         1 pF per side (ADC input)
 code and pd drive            CMOS levels through 1 kohm
 ===========================  ================================================
 
-The vocm window is that of the unit bench (Design notes, section 1), where the tail
-stays saturated and the loads keep their headroom at the signal peak.
+The vocm window and the input common-mode range are those where the gain at 7/1
+stays within 0.5 dB of 20log(7) at every corner that the supply and temperature
+ranges allow, from ``bench/window.sp`` (Design notes, section 2.16). At 85 C and 1.08 V
+the gain falls as vocm or the input common mode rises, and with fast resistors the
+tails leave saturation as the input common mode falls.
 
 4. Electrical characteristics
 =============================

@@ -362,6 +362,24 @@ fast (``signoff sim signoff/bobpga.toml im3 --corner CORNER``, the former figure
 from the same decks with the former window). ``signoff sim signoff/bobpga.toml im3
 --corner slow`` took 128 s of CPU time before and 72 s after.
 
+Two more starts were tried on the same 49 operating points at slow, in ngspice runs of
+the gain deck on the extracted core of section 2.14. A DC sweep that ramps one code
+pin in 16 steps from code 1/1 to 1/3 took 1718 iterations for 13 points, 1000 of them
+at the one step where the pin's inverter switches and the unit turns on, so a ramp
+from code to code saves nothing over a fresh operating point. A gmin factor of 5
+instead of 10 (``.option gminfactor=5``) took 27570 iterations and 149 s of analysis
+for the 49 pairs against 29962 and 173 s, with every gain the same to the last
+printed digit (0.0351853 dB worst), and the gain bench now uses it.
+
+The two-tone window was then shortened to 0.5 us after 0.25 us of settling, on the
+reasoning that every sum and difference of the four tones is a multiple of 2 MHz.
+At slow over 30 mismatch samples it read -15.6 to -51.0 dBc. The output offset under
+mismatch, up to tens of mV at 7/1, is a DC term with 3.5 periods of the 7 MHz
+demodulator in 0.5 us, so it leaks into the IM3 bins. The window is one whole 1 MHz
+period again, after 0.25 us of settling. Over 6 mismatch samples at slow the 0.25 us
+and 0.5 us settling read the same IM3 within 0.003 dB (-47.83 to -45.30 dBc,
+``signoff sim signoff/bobpga.toml im3 --corner slow --samples 6`` on two copies).
+
 2.12 Layout builds side by side
 -------------------------------
 
@@ -425,78 +443,135 @@ offsets the expansion of G2. More degeneration at the same Gmu gives 3 dB, and 1
 more tail current with the resistor raised to hold Gmu gives 9 dB, as it raises the
 degeneration and the cascode current together.
 
-2.14 First cut of a unit with a larger signal range
-----------------------------------------------------
+2.14 A unit with a larger signal range
+--------------------------------------
 
 Full scale goes with the tail current over Gmu, and Gmu is held by the bandwidth at
-7/1, so the first cut raises the tail current within the power budget and takes the
-degeneration resistor up with it. The unit changes as follows.
+7/1, so the unit takes more tail current within the power budget and more
+degeneration with it. The unit changes as follows.
 
 - The tails are 18u/1u instead of 16u/1u and carry 28.6 uA at tt (27.4 uA at slow),
   17 % more, from the same vbn.
-- XRD is 2u by 18u (2.3 kohm) instead of 14u, which keeps Gmu within 1 % of its old
-  value at tt and slow and raises T from about 0.4 to 0.6.
-- The loads are 20u/2u instead of 16u/2u, so the extra tail current goes to the loads
-  and the injectors stay near 3 uA. The bleeders stay at 8u, and the cascode now
-  carries about 21 uA at tt instead of 17.7 uA.
-- The canceller is 0.19u/1u on a 0.43u/3u tail (was 0.15u and 0.34u) for the
+- XRD is 2u by 16u (2.1 kohm) instead of 14u. It is the longest resistor that leaves
+  20 MHz of bandwidth at ff with wcs resistors on the extracted core (section 2.15).
+- The bleeders are 6u/2u (5.5 uA) instead of 8u/2u (7.3 uA), and the loads 22u/2u
+  instead of 16u/2u, so the cascode carries 23 uA at tt instead of 17.7 uA and the
+  injectors stay near 3 uA.
+- The canceller is 0.18u/1u on a 0.41u/3u tail (was 0.15u and 0.34u) for the
   conductance of the wider loads.
 - XCT is 7.0 um a side (73 fF) for the gate charge of the wider tails.
-- In the bias, XMNC (2.8u), XMPR (9.2u), XMCR (33u) and XMCD (4.7u) hold the pair
-  and cascode replicas at the new densities of the unit, and XRDS is 37.3u so that
-  the pair and the cascode share the room at ff, 85 C, 1.08 V.
+- In the bias, XMNC (2.8u), XMCR (33u) and XMCD (4.7u) hold the replicas at the new
+  densities of the unit, and XRDS is 37.3u so that the pair and the cascode share the
+  room at ff, 85 C, 1.08 V.
 
 Removing the bleeders and widening the loads instead (24u or 28u) put 80 to 120 fF
 more on each output at 7/1 (unit bench at slow), which the bandwidth at ff with wcs
 resistors cannot take. The same current taken up by the injectors instead of wider
 loads left them at about 8 uA each, at the edge of their room at 85 C.
 
-The following table gives the unit bench of the first cut on the schematic
-(``signoff sim signoff/bobpga.toml unit --schematic`` with ``--corner slow``, ``--corner
-fast --at vdd=1.08``, ``--corner slow --at temp=85`` and ``--corner tt``, and
-``signoff sim crossings/bobpga.toml unit --schematic --corner ff_res_wcs``). The
-margins are those of section 1, at the 50 mV signal peak.
+The following table gives the unit bench on the schematic with vocm at 0.72 V
+(``signoff sim signoff/bobpga.toml unit --corner CORNER`` and ``signoff sim
+crossings/bobpga.toml unit --corner CORNER``). The margins are those of section 1, at
+the 50 mV signal peak.
 
-================  ======  ======  ======  ======  ======
-Figure            tt      slow    ss 85   ff 85   ff res
-                                  1.08 V  1.08 V  wcs
-================  ======  ======  ======  ======  ======
-itail (uA)        28.7    27.4    27.0    29.7    23.9
-Gmu (uS)          263     278     237     255     214
-g / Gmu (%)       -0.30   -0.27   0.35    0.35    -0.21
-tail margin (V)   0.054   0.002   0.014   0.109   0.128
-pair margin (V)   0.051   0.088   0.053   0.005   0.004
-cascode margin    0.088   0.184   0.073   0.009   0.006
-load margin (V)   0.230   0.142   0.087   0.085   0.339
-Cout at 7/1 (fF)  385     392     412     500     467
-================  ======  ======  ======  ======  ======
+================  ======  ======  ======  ======  ======  ======  ======  ======
+Figure            tt      slow    fast    ss 85   ff 85   ff -40  ss res  ff res
+                                          1.08 V  1.08 V  1.08 V  bcs     wcs
+================  ======  ======  ======  ======  ======  ======  ======  ======
+itail (uA)        28.6    27.4    30.7    27.0    29.7    29.5    34.6    23.9
+Gmu (uS)          275     291     270     247     265     309     349     223
+g / Gmu (%)       -0.24   -0.20   -0.12   0.41    0.41    -0.34   -0.15   -0.15
+tail margin (V)   0.054   0.002   0.107   0.014   0.109   0.094   -0.016  0.128
+pair margin (V)   0.047   0.085   0.011   0.049   0.000   0.039   0.088   0.000
+cascode margin    0.090   0.186   0.001   0.076   0.012   0.125   0.182   0.009
+load margin (V)   0.230   0.143   0.323   0.087   0.085   0.140   0.128   0.340
+Cout at 7/1 (fF)  401     409     506     429     515     410     406     481
+================  ======  ======  ======  ======  ======  ======  ======  ======
 
-At 7/1 and slow on the schematic the first cut gave the following figures, against
-those of the present unit from section 2.13. IM3 is from ``signoff sim
-signoff/bobpga.toml im3 --corner slow --schematic`` and full scale from the draft
-full-scale deck at the same corner.
+A first cut with XRD at 18u and 20u loads with 8u bleeders gave IM3 -53.1 dBc and
+full scale 280 mVpp at 7/1 and slow on the schematic, but less than 20 MHz at ff with
+wcs resistors once the core was drawn and extracted, so the resistor was shortened
+(section 2.15).
 
-================================  ========  =========
-Figure at slow, 7/1               present   first cut
-================================  ========  =========
-IM3 (dBc)                         -42.0     -53.1
-THD at 200 mVpp (dB)              -39.3     -49.9
-full scale at 7/1 (mVpp)          194       280
-full scale at 1/1 (mVpp)          273       340
-================================  ========  =========
+2.15 Full scale against bandwidth
+---------------------------------
 
-The bandwidth at 7/1 with ff and wcs resistors is 22.3 MHz on the schematic
-(``signoff sim crossings/bobpga.toml bandwidth --corner ff_res_wcs --schematic``),
-against 21.9 MHz for the present unit. At tt on the schematic the power at 7/7 is
-1.073 mW (``signoff sim signoff/bobpga.toml power --corner tt --schematic``), against
-1.1 mW, and the worst gain error over the 49 code pairs is 0.185 dB at 7/1
-(``signoff sim signoff/bobpga.toml gain --corner tt --schematic``).
+A unit with XRD at 20u met the 280 mVpp full scale at slow on the schematic (310
+mVpp) and gave 18.8 MHz at ff with wcs resistors once the core was redrawn and
+extracted, against 21.2 MHz on the schematic. The extracted core adds about 0.2 pF of wiring to each output (the
+capacitance of the extracted netlist on outp and fbn), and without that wiring the
+same extraction gives 21.7 MHz. The one G2 unit at 7/1 can steer at most its tail
+current, so full scale goes as I0 / Gmu, while the bandwidth at 7/1 goes as Gmu over
+the output capacitance. Their product goes as I0 / Cout. I0 is held by the power row
+(1.073 mW at 7/7 and tt on the schematic against 1.1 mW), and Cout is the 1 pF of the
+ADC, about 0.5 pF of units and the core's wiring.
 
-Full scale at 7/1 and slow sits at the 280 mVpp target and not above it. The stack
-margins at ff, 85 C, 1.08 V and at ff with wcs resistors are 4 to 9 mV at the 50 mV
-peak, so at the 70 mV peak of 280 mVpp the pair and the cascode both fall about 15 mV
-short of room there. The other corners, the IM3 samples, the cm step settling with
-the new XCT and the stability rows have not been run on this cut.
+Three attempts traded the two on the extracted core. Each figure is from ``signoff
+sim signoff/crossings.toml bandwidth --corner ff_res_wcs`` and ``signoff sim
+signoff/bobpga.toml fullscale --corner slow`` on a scratch copy of the project with
+the change drawn by ``layout/core.py``, vocm at 0.72 V.
+
+======================================================  =========  ==========
+Unit (tails 18u, bleeders 6u and loads 22u unless       bandwidth  full scale
+stated)                                                 ff res     7/1, slow
+                                                        wcs (MHz)  (mVpp)
+======================================================  =========  ==========
+(1) pair 6u, XRD 14u                                     21.79      239
+(1) pair 6u, XRD 16u                                     20.75      263
+(1) pair 6u, XRD 18u                                     19.87      287
+(1) pair 6u, XRD 20u                                     19.01
+(2) pair 12u, XRD 18u                                    21.94      257
+(2) pair 12u, XRD 20u                                    20.91      281
+(2) pair 12u, XRD 22u                                    19.94      305
+(3) pair 12u, XRD 20u, bleeders 3u, loads 25u            20.47      286
+(3) pair 12u, XRD 21u, bleeders 3u, loads 25u            20.00      299
+======================================================  =========  ==========
+
+A wider pair (attempt 2) raises the degeneration at the same Gmu and gains about 5 %
+of the product, but it lowers the pair's VGS by about 30 mV. With the pair replica of
+the bias widened to match, the cascode margin at the 50 mV peak fell to -0.035 V at
+fast and g / Gmu rose to 0.52 % at ff, 85 C, 1.08 V (unit bench). Full scale at 7/1 is
+also lowest at ff with wcs resistors and at ff, -40 C, not at slow: with the 12u pair
+and XRD at 20u it read 255 mVpp at ff with wcs resistors and 270 mVpp at ff, -40 C and
+at tt (``signoff sim crossings/bobpga.toml fullscale --corner CORNER``). Less bleed
+(attempt 3) widens the full scale at 1/1 (410 against 367 mVpp at slow) but not at
+7/1, where the pair and not the cascode sets it.
+
+No attempt gives 280 mVpp at every corner with 20 MHz at ff with wcs resistors. The
+unit keeps the 6u pair and XRD at 16u. Its full scale at each corner, and the row in
+signoff/pending, are in section 4. The next lever is the output capacitance: the
+core's wiring and the drains of the six idle G2 units at 7/1.
+
+2.16 Common-mode window and input range
+---------------------------------------
+
+The window of section 1 is set by saturation margins. The gain row is the better
+judge, and the window bench (``bench/window.sp``) reads the gain error at 7/1 with
+vocm or the input common mode moved by ``alterparam`` in the deck itself. The
+following table gives its figures on the extracted core for three nominal values of
+vocm, each with vocm 30 mV either side and the input 50 mV either side of the
+nominal (``signoff sim signoff/bobpga.toml window`` and ``signoff sim
+crossings/bobpga.toml window`` at each corner, on scratch copies with vocm.inc and
+the edges changed). Each cell gives the worst gain error in dB of the four edges.
+
+==========  ======  ======  ======  ======  ======  ======  ======  ======
+vocm (V)    tt      slow    fast    ss 85   ff 85   ff -40  ss res  ff res
+                                    1.08 V  1.08 V  1.08 V  bcs     wcs
+==========  ======  ======  ======  ======  ======  ======  ======  ======
+0.69        0.218   0.229   0.110   -0.500  -0.535  0.310   -0.499  0.147
+0.72        0.181   -0.146  0.091   -0.842  -0.865  0.228   -0.390  0.128
+0.745       0.145   -0.381  0.074   -1.253  -1.225  -0.350  -0.742  0.110
+==========  ======  ======  ======  ======  ======  ======  ======  ======
+
+At 85 C and 1.08 V the gain falls by about 9 dB/V of vocm, because the loads, which
+now carry 20 uA, run out of room under the supply, and by about 4 dB/V of input common
+mode above vocm, because G1's pair and cascode share the room that the input takes
+from them. With the tails at bcs resistors (34.6 uA) the gain falls as the input
+common mode drops, because the tails leave saturation. vocm is therefore 0.69 V, and
+the datasheet states a window of 0.67 to 0.71 V with the input within 40 mV of vocm,
+which the window bench holds within 0.47 dB at every corner (section 4). The
++-50 mV window and +-100 mV input range that were aimed at are not reached with this
+stack on a 1.08 V supply.
 
 3. Open budgets
 ===============
@@ -532,20 +607,32 @@ of the specification.
 4. Crossings
 ============
 
-``signoff run signoff/crossings.toml`` holds the function, gain and bandwidth rows and
-the settling after a code step at five corners that the three sign-off corners leave
-out, on the extracted core, and CI runs it. Its run on the core and bias of section 2.9 gave the following figures.
+``signoff run signoff/crossings.toml`` holds the function, gain and bandwidth rows,
+the settling after a code step, IM3, full scale, the overload rows and the gain at
+the edges of the common-mode window at five corners that the three sign-off corners
+leave out, on the extracted core, and CI runs it. Its run on the unit of section 2.14
+with vocm at 0.69 V gave the following figures.
 
-=====================  ==========  ==========  ==========  ==========  ==========
-Figure                 ss, 85 C    ff, 85 C    ff, -40 C   ss, -40 C   ff, 85 C
-                       1.08 V      1.08 V      1.08 V      1.08 V      1.32 V
-                       wcs         bcs         bcs         bcs         wcs
-=====================  ==========  ==========  ==========  ==========  ==========
-function (dB)          -0.320      -0.328      0.282       0.050       0.170
-gain (dB)              -0.370      -0.396      0.158       -0.044      0.068
-bandwidth (MHz)        25.7        25.8        30.9        35.8        21.1
-cm step settling (us)  0.57        0.43        0.48        0.58        0.86
-=====================  ==========  ==========  ==========  ==========  ==========
+==========================  ==========  ==========  ==========  ==========  ==========
+Figure                      ss, 85 C    ff, 85 C    ff, -40 C   ss, -40 C   ff, 85 C
+                            1.08 V      1.08 V      1.08 V      1.08 V      1.32 V
+                            wcs         bcs         bcs         bcs         wcs
+==========================  ==========  ==========  ==========  ==========  ==========
+function (dB)               -0.268      -0.279      0.280       0.099       0.179
+gain (dB)                   -0.283      -0.313      0.228       0.040       0.128
+bandwidth (MHz)             25.6        24.8        30.7        36.3        20.4
+cm step settling (us)       0.61        0.47        0.50        0.60        0.91
+IM3 (dBc)                   -49.6       -47.7       -48.1       -46.9       -45.6
+full scale (mVpp)           254         289         254         248         249
+overload recovery (dB)      -0.0046     0.0001      0.0002      -0.0014     -0.0002
+lowest output (V)           0.303       0.398       0.275       0.193       0.379
+vdd less highest output (V) 0.201       0.214       0.165       0.170       0.299
+window gain error (dB)      -0.417      -0.473      0.286       -0.293      0.141
+==========================  ==========  ==========  ==========  ==========  ==========
+
+Full scale misses its 280 mVpp row at four of the five corners (section 2.15) and
+stands in signoff/pending. The stretch row of IM3 is missed at ff with wcs resistors
+only.
 
 ``make crossings`` runs every bench at the same corners, without mismatch. Its run on
 the unit and bias as they now stand met every row of the specification at all five

@@ -215,3 +215,87 @@ signoff/crossings.toml``.
        canceller whose strength follows Gmu over temperature.
      - crossing rows of ``signoff/crossings.toml`` in CI; unit bench at every corner
      - met, -0.40 to +0.28 dB
+
+4. Review of the drawn core, the model and the release
+======================================================
+
+The whole specification had been met on the extracted core at tt, slow and fast and
+at the five crossing corners. A reviewer who had no part in the design read the
+netlists, the layout script and its GDS, the model and its bench, the datasheet and
+the design notes, and worked cases by hand. Runs beyond the sign-off were then made
+on the same revision: ``.ci/run`` on a clean clone with an empty HOME, the IM3 bench
+at slow over 30 mismatch samples, the gain and bandwidth benches with the core
+extracted with wire resistance, and stress benches on output amplitude and on the
+input and reference common mode. The table below gives the circuit cases of that
+review. Cases 20 (wire resistance of the core), 21 and 22 (the model) and the model's
+part of case 19 stand in signoff/pending. Status is the last result on the extracted
+core, from ``signoff run signoff/bobpga.toml`` and ``signoff run
+signoff/crossings.toml`` of this revision unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 17
+     - ``.ci/run`` on a clean clone ended SIGNOFF FAIL on a revision that had passed.
+       The kit's PCell library writes each device module to the system temporary
+       folder and deletes it after loading, so two layout builds at once (a fault's
+       build and another configuration's) took each other's file.
+     - CI verdict not repeatable
+     - Every layout run gets a private temporary folder (Design notes, section 2.12).
+     - ``tests/test_layout_builds.py`` in ``make tests`` (three copies, 30 rounds of
+       builds at once); clean-clone CI
+     - met, 90 of 90 builds with the fix, 8 of 90 failed without it
+   * - 18
+     - IM3 at 7/1 and slow over 30 mismatch samples read -42.7 to -36.2 dBc, 6 samples
+       above -40 dBc. The one G2 unit carried the signal current and G1's offset
+       current on a cascode current of 17.5 uA, the tail less the bleeder.
+     - a fifth of the parts at slow miss a row
+     - Tails 17 % stronger (28.6 uA at tt), bleeders cut to 5.5 uA so the cascode
+       carries 23 uA, degeneration resistor 16u (Design notes, sections 2.13 and
+       2.14).
+     - project row ``im3_mismatch`` (30 samples at slow, every sample at most -40
+       dBc); IM3 row at the crossings
+     - IM3_STATUS
+   * - 19
+     - The linear range ended just past the IM3 test level. No full scale was stated,
+       and at 1/7 the output is limited by G1 whatever the input.
+     - integrator misled; row at risk
+     - Full scale measured per code and corner by ``bench/fullscale.sp`` and stated
+       in the datasheet with the input amplitude, 1/7 included. The unit's range grew
+       with the tail current (section 2.14), but full scale times the 7/1 bandwidth
+       is bounded by the tail current over the output capacitance (section 2.15).
+     - project row ``full_scale`` (at least 280 mVpp at 7/1 and 1/1, every corner)
+     - missed, FS_STATUS; in signoff/pending
+   * - 23
+     - vocm = 0.78 V, inside the stated window, gave -1.08 dB at 7/1 at ff, 85 C,
+       1.08 V, and the nominal 0.72 V was outside the window at ss with bcs
+       resistors. The input common mode was stated as vocm only.
+     - row fails inside the stated window
+     - The window was measured by gain on the extracted core at all eight corners
+       (Design notes, section 2.16). vocm is 0.69 V, and the datasheet states 0.67 to
+       0.71 V with the input common mode within 40 mV of vocm. The +-50 mV and
+       +-100 mV aimed at are not reached on a 1.08 V supply.
+     - project row ``common_mode_window`` from ``bench/window.sp``, which sets vocm
+       and the input common mode at each edge itself
+     - WIN_STATUS
+   * - 24
+     - Past full scale the gain expanded and the output ran rail to rail at 7/1 and
+       1/1.
+     - overload drives the ADC rail to rail
+     - At a > b, G1 can deliver a times the current that G2 can take, so past full
+       scale the outputs leave the linear range whatever the canceller does. The
+       canceller's negative conductance is limited by its own tail and falls away at
+       large swing, so nothing latches. The datasheet states the swing under overload
+       (each output from 0.15 V to vdd - 0.1 V), and the gain is back 1 us after the
+       overload ends.
+     - project rows ``overload_recovery`` (within 0.1 dB 1 us after a burst of 3 times
+       the full-scale input at 7/1) and ``overload_swing_low``,
+       ``overload_swing_high``
+     - OV_STATUS

@@ -42,11 +42,11 @@ XM8   outn cg vdd vdd sg13_lv_pmos w=2u   l=3u    ng=1 as=0.58p  ad=0.58p  ps=4.
 
 * output conductance cancellation
 * A weak cross-coupled pair gives -gm/2 per side against the conductance of the loads,
-* injectors and cascodes, leaving g / Gmu within 0.41 % over the corners. It scales with the code like the error it
+* injectors and cascodes, leaving g / Gmu within 0.4 % over the corners. It scales with the code like the error it
 * cancels and stays far below Gmu, so the output stays stable.
-XMX1  outp outn sx vss sg13_lv_nmos w=0.19u l=1u  ng=1 as=0.0551p ad=0.0551p ps=0.96u pd=0.96u  ; narrow, so moderate inversion flattens gm over temperature
-XMX2  outn outp sx vss sg13_lv_nmos w=0.19u l=1u  ng=1 as=0.0551p ad=0.0551p ps=0.96u pd=0.96u
-XMXT  sx  tg  vss vss sg13_lv_nmos w=0.43u l=3u   ng=1 as=0.1247p ad=0.1247p ps=1.44u pd=1.44u ; 1/125 of a tail; a short tail-like L keeps the ratio flat over temperature
+XMX1  outp outn sx vss sg13_lv_nmos w=0.18u l=1u  ng=1 as=0.0522p ad=0.0522p ps=0.94u pd=0.94u  ; narrow, so moderate inversion flattens gm over temperature
+XMX2  outn outp sx vss sg13_lv_nmos w=0.18u l=1u  ng=1 as=0.0522p ad=0.0522p ps=0.94u pd=0.94u
+XMXT  sx  tg  vss vss sg13_lv_nmos w=0.41u l=3u   ng=1 as=0.1189p ad=0.1189p ps=1.4u pd=1.4u ; 1/130 of a tail; a short tail-like L keeps the ratio flat over temperature
 
 * input gate switches
 * An idle pair with its gates on live inputs carries the leakage of its tails from the

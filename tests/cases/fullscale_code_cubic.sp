@@ -5,7 +5,7 @@
 * 191.33 mVpp out at 1/1 and sqrt(4/7) of that, 144.63 mVpp, at 7/1. The worst
 * is the 7/1 figure.
 * bench: fullscale
-* set: vocm=0.72 start_7_1=0.1 start_1_1=0.14 start_1_7=0.01
+* set: vocm=0.72 start_7_1=0.1 start_1_1=0.14 start_1_7=0.01 settle=0.5u hold=1.5u
 * stand-in: stand_in_swing.sp
 * expect: fullscale_7_1_mvpp 144.63 0.5
 * expect: fullscale_in_7_1_mvpp 21.281 0.1

@@ -4,7 +4,7 @@
 * The second harmonic is k2 A2 / 2 and the fundamental stays A, so THD is k2 A / 2 and
 * reaches -40 dB at exactly 200 mVpp out.
 * bench: fullscale
-* set: vocm=0.72 start_7_1=0.1 start_1_1=0.14 start_1_7=0.01
+* set: vocm=0.72 start_7_1=0.1 start_1_1=0.14 start_1_7=0.01 settle=0.5u hold=1.5u
 * stand-in: stand_in_swing.sp
 * expect: fullscale_7_1_mvpp 200 0.5
 * expect: fullscale_1_1_mvpp 200 0.5

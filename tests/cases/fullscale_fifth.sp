@@ -4,7 +4,7 @@
 * The term gives 5 k5 A5 / 16 at the third harmonic and k5 A5 / 16 at the fifth, and
 * raises the fundamental. Without the fifth, the bench would read 208.55 mVpp.
 * bench: fullscale
-* set: vocm=0.72 start_7_1=0.1 start_1_1=0.14 start_1_7=0.01
+* set: vocm=0.72 start_7_1=0.1 start_1_1=0.14 start_1_7=0.01 settle=0.5u hold=1.5u
 * stand-in: stand_in_swing.sp
 * expect: fullscale_7_1_mvpp 207.41 0.5
 * expect: fullscale_1_1_mvpp 207.44 0.5

@@ -2,7 +2,7 @@
 * fullscale_garbled.sp -- stand-in cut off before its outputs
 * ------------------------------------------------------------------------------
 * bench: fullscale
-* set: vocm=0.72 start_7_1=0.1 start_1_1=0.14 start_1_7=0.01
+* set: vocm=0.72 start_7_1=0.1 start_1_1=0.14 start_1_7=0.01 settle=0.5u hold=1.5u
 * stand-in: stand_in_swing.sp
 * cut: 26
 * expect: fails

@@ -4,7 +4,7 @@
 * THD reaches -40 dB at 176.3 mVpp in, and the outputs there follow the gain, so
 * the worst is the 1/1 figure.
 * bench: fullscale
-* set: vocm=0.72 start_7_1=0.1 start_1_1=0.14 start_1_7=0.01
+* set: vocm=0.72 start_7_1=0.1 start_1_1=0.14 start_1_7=0.01 settle=0.5u hold=1.5u
 * stand-in: stand_in_swing.sp
 * expect: fullscale_7_1_mvpp 1197.7 3
 * expect: fullscale_1_1_mvpp 171.13 0.5

@@ -30,7 +30,7 @@ with long-channel PMOS loads, bleeders into the cascode sources, per-unit common
 injectors on vcp, a weak cross-coupled pair that cancels most of the unit's output
 conductance, and switches on gates only. An idle unit holds its pair's gates at vss,
 and two MIM caps driven by its enable edges supply the charge that its tail and load
-gates take on a code step. The bias holds the tail current near 25 uA over
+gates take on a code step. The bias holds the tail current near 28.6 uA over
 temperature with a PTAT plus CTAT reference, mirrors it through a replica at the
 tail's own VDS and derives vcas from vocm.
 
