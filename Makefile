@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 CONFIG    := signoff/bobpga.toml
 CROSSINGS := crossings/bobpga.toml
-BENCHES   := function gain bandwidth im3 noise offset power stability startup unit
+BENCHES   := function gain bandwidth im3 noise offset power stability startup unit fullscale overload window
 CORNERS_X := ss_hot_low ff_hot_low ff_cold ss_res_bcs ff_res_wcs
 RECORD    := build/crossings/record.txt
 

@@ -58,8 +58,12 @@ foreach code 11 71 77
   reset
 
   * At slow and 7/7 a 20 ns step stalls at the pd release edge (timestep too small
-  * at inp), so the step is held to 10 ns.
-  tran 20n 25u 0 10n
+  * at inp), so the step is held to 10 ns there.
+  if $code = 77
+    tran 20n 25u 0 10n
+  else
+    tran 20n 25u
+  end
 
   * final supply current of each window, before shutdown and at the end
   meas tran idd_ramp avg vdd#branch from=9u to=10u

@@ -16,38 +16,16 @@ The margins of the cascode and the load are taken at the 50 mV signal peak. The
 common-mode window is the range of vocm over which the tail stays saturated at the
 bottom and the load stays saturated at the signal peak on top.
 
-The following table gives the figures of ``bench/unit.sp`` on the schematic with
-vocm = 0.72 V, from ``signoff sim signoff/bobpga.toml unit`` at the three sign-off
-corners and ``signoff sim crossings/bobpga.toml unit`` at the crossings. The crossing
-columns are ss and ff at 85 C and 1.08 V, ff at -40 C and 1.08 V, and the two corners
-with resistors opposite to the transistors.
+The figures of ``bench/unit.sp`` for the unit as it now stands, at the three
+sign-off corners and the five crossings, are in the table of section 2.14. The pair
+margin is VDS less VDSAT less 50 mV, and the cascode margin is VDS less VDSAT at the
+50 mV trough of the output. Cout at 7/1 counts seven enabled G1 units, one enabled
+and six idle G2 units, without wiring.
 
-================  ======  ======  ======  ======  ======  ======  ======  ======
-Figure            tt      slow    fast    ss 85   ff 85   ff -40  ss res  ff res
-                                          1.08 V  1.08 V  1.08 V  bcs     wcs
-================  ======  ======  ======  ======  ======  ======  ======  ======
-itail (uA)        24.6    23.3    26.6    23.2    25.8    25.3    29.5    20.7
-Gmu (uS)          263     280     258     236     253     297     336     212
-g / Gmu (%)       -0.16   -0.11   -0.06   0.44    0.39    -0.30   -0.08   -0.09
-pair VGS (V)      0.515   0.594   0.437   0.531   0.437   0.502   0.605   0.424
-tail margin (V)   0.063   0.011   0.116   0.024   0.118   0.103   -0.007  0.136
-pair margin (V)   0.047   0.083   0.012   0.050   0.002   0.039   0.087   0.001
-cascode margin    0.092   0.189   0.001   0.076   0.011   0.127   0.186   0.009
-load margin (V)   0.230   0.143   0.323   0.087   0.085   0.140   0.128   0.339
-Cout at 7/1 (fF)  339     344     435     361     437     346     341     408
-window low (V)    0.651   0.708   0.591   0.694   0.588   0.608   0.727   0.567
-window high (V)   0.945   0.862   1.031   0.807   0.802   0.857   0.847   1.047
-================  ======  ======  ======  ======  ======  ======  ======  ======
-
-The pair margin is VDS less VDSAT less 50 mV, and the cascode margin is VDS less
-VDSAT at the 50 mV trough of the output. Cout at 7/1 counts seven enabled G1 units,
-one enabled and six idle G2 units, without wiring.
-
-The window common to slow, ss 85 C and ff 85 C is 0.708 to 0.802 V, and vocm is
-0.72 V in ``bench/vocm.inc``. It sits low in the window because g rises quickly as
-the loads lose headroom at 85 C and 1.08 V (about 0.1 % of Gmu for each 10 mV of
-vocm). At ss with bcs resistors the tail current is 29.5 uA and the tail sits 7 mV
-inside triode at vocm, which costs no row there.
+The window of this bench is set by saturation margins alone. vocm and the window
+that the datasheet states come from the gain at 7/1 on the extracted core instead
+(section 2.16): vocm is 0.69 V in ``bench/vocm.inc``, and the window is 0.67 to 0.71 V
+with the input common mode within 35 mV of vocm.
 
 2. Design failures
 ==================
@@ -460,6 +438,14 @@ degeneration with it. The unit changes as follows.
 - The canceller is 0.18u/1u on a 0.41u/3u tail (was 0.15u and 0.34u) for the
   conductance of the wider loads.
 - XCT is 7.0 um a side (73 fF) for the gate charge of the wider tails.
+
+The canceller was first 0.19u on a 0.43u tail. The sign-off of the amplifier then read
+an output conductance of 2.02 % of the code-1 G2 unit's gm at 7/1 and tt, against the
+2 % of the project row, because the canceller cancelled more than the loads' own
+conductance at 27 C. At 0.18u on a 0.41u tail the model bench reads 1.65 % at tt
+(``signoff sim signoff/bobpga.toml model --corner tt`` on a scratch copy). The same
+change moves g up at 85 C and 1.08 V, so the input common-mode range of section 2.16
+was narrowed from 40 to 35 mV to keep the window row within 0.5 dB there.
 - In the bias, XMNC (2.8u), XMCR (33u) and XMCD (4.7u) hold the replicas at the new
   densities of the unit, and XRDS is 37.3u so that the pair and the cascode share the
   room at ff, 85 C, 1.08 V.
@@ -469,9 +455,9 @@ more on each output at 7/1 (unit bench at slow), which the bandwidth at ff with 
 resistors cannot take. The same current taken up by the injectors instead of wider
 loads left them at about 8 uA each, at the edge of their room at 85 C.
 
-The following table gives the unit bench on the schematic with vocm at 0.72 V
-(``signoff sim signoff/bobpga.toml unit --corner CORNER`` and ``signoff sim
-crossings/bobpga.toml unit --corner CORNER``). The margins are those of section 1, at
+The following table gives the unit bench on the schematic with vocm at 0.72 V and the
+first canceller (``signoff sim signoff/bobpga.toml unit --corner CORNER`` and
+``signoff sim crossings/bobpga.toml unit --corner CORNER``). The margins are those of section 1, at
 the 50 mV signal peak.
 
 ================  ======  ======  ======  ======  ======  ======  ======  ======
@@ -568,8 +554,8 @@ now carry 20 uA, run out of room under the supply, and by about 4 dB/V of input 
 mode above vocm, because G1's pair and cascode share the room that the input takes
 from them. With the tails at bcs resistors (34.6 uA) the gain falls as the input
 common mode drops, because the tails leave saturation. vocm is therefore 0.69 V, and
-the datasheet states a window of 0.67 to 0.71 V with the input within 40 mV of vocm,
-which the window bench holds within 0.47 dB at every corner (section 4). The
+the datasheet states a window of 0.67 to 0.71 V with the input within 35 mV of vocm,
+which the window bench holds within 0.5 dB at every corner (section 4). The
 +-50 mV window and +-100 mV input range that were aimed at are not reached with this
 stack on a 1.08 V supply.
 
