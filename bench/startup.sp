@@ -14,6 +14,11 @@
 * code bits of the run, set from the control block
 .param bit_a1 = 0 bit_a2 = 0 bit_b1 = 0 bit_b2 = 0
 
+* design supply current, per enabled unit and for the bias and cmfb, at tt
+.param idd_unit = 57.5u idd_fixed = 88u
+.csparam idd_unit = {idd_unit}
+.csparam idd_fixed = {idd_fixed}
+
 * 1 us supply ramp with pd low, shutdown at 10 us, release at 15 us
 vdd   vdd  0 pwl(0 0 1u {vdd})
 vsp   sigp 0 {vocm}
@@ -34,8 +39,6 @@ bcm   cmv 0 v = ((v(outp) + v(outn)) / 2 - v(vocm)) * 1e3
 .control
 save cmv vdd#branch
 set cm_band   = 15
-set idd_unit  = 50e-6
-set idd_fixed = 85e-6
 set idd_band  = 0.1
 set idd_range = 0.3
 set settle_worst = 0
@@ -53,7 +56,7 @@ foreach code 11 71 77
   alterparam bit_b1 = $&bits
   let bits = floor(bv / 4)
   alterparam bit_b2 = $&bits
-  let target = (av + bv) * $idd_unit + $idd_fixed
+  let target = (av + bv) * idd_unit + idd_fixed
   set target = "$&target"
   reset
 

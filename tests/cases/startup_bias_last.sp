@@ -2,6 +2,7 @@
 * startup_bias_last.sp -- supply current last, 4.1 us after the ramp
 * ------------------------------------------------------------------------------
 * bench: startup
+* set: idd_unit=50u idd_fixed=85u
 * stand-in: stand_in_startup.sp
 * keep: netlist/bobpga.sp
 * expect: settle_ramp_us_1_1 4.1 0.02

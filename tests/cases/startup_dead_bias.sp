@@ -2,6 +2,7 @@
 * startup_dead_bias.sp -- common mode settles but the reference carries nothing
 * ------------------------------------------------------------------------------
 * bench: startup
+* set: idd_unit=50u idd_fixed=85u
 * stand-in: stand_in_startup.sp
 * keep: netlist/bobpga.sp
 * expect: settle_ramp_us_7_1 1000 0

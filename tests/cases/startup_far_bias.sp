@@ -2,6 +2,7 @@
 * startup_far_bias.sp -- reference 35 % high, outside the range, never settles
 * ------------------------------------------------------------------------------
 * bench: startup
+* set: idd_unit=50u idd_fixed=85u
 * stand-in: stand_in_startup.sp
 * keep: netlist/bobpga.sp
 * expect: idd_ua_1_1 249.75 0.5

@@ -2,6 +2,7 @@
 * startup_garbled.sp -- flat stand-in cut off in the middle
 * ------------------------------------------------------------------------------
 * bench: startup
+* set: idd_unit=50u idd_fixed=85u
 * stand-in: stand_in_startup.sp
 * keep: netlist/bobpga.sp
 * cut: 24

@@ -2,6 +2,7 @@
 * startup_half_bias.sp -- reference at half its current
 * ------------------------------------------------------------------------------
 * bench: startup
+* set: idd_unit=50u idd_fixed=85u
 * stand-in: stand_in_startup.sp
 * keep: netlist/bobpga.sp
 * expect: idd_ua_7_7 392.5 0.5

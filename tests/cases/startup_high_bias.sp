@@ -2,6 +2,7 @@
 * startup_high_bias.sp -- reference 20 % high, as at ss with bcs resistors
 * ------------------------------------------------------------------------------
 * bench: startup
+* set: idd_unit=50u idd_fixed=85u
 * stand-in: stand_in_startup.sp
 * keep: netlist/bobpga.sp
 * expect: idd_ua_7_7 942 0.5

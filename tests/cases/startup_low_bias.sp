@@ -2,6 +2,7 @@
 * startup_low_bias.sp -- reference 10 % low, still inside the band
 * ------------------------------------------------------------------------------
 * bench: startup
+* set: idd_unit=50u idd_fixed=85u
 * stand-in: stand_in_startup.sp
 * keep: netlist/bobpga.sp
 * expect: idd_ua_1_1 166.5 0.5

@@ -2,6 +2,7 @@
 * startup_pd_last.sp -- common mode 2.0 us after the ramp, 3.5 us after release
 * ------------------------------------------------------------------------------
 * bench: startup
+* set: idd_unit=50u idd_fixed=85u
 * stand-in: stand_in_startup.sp
 * keep: netlist/bobpga.sp
 * expect: settle_ramp_us_7_1 2.0 0.02

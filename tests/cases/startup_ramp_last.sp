@@ -2,6 +2,7 @@
 * startup_ramp_last.sp -- common mode 3.2 us after the ramp, 2.0 us after release
 * ------------------------------------------------------------------------------
 * bench: startup
+* set: idd_unit=50u idd_fixed=85u
 * stand-in: stand_in_startup.sp
 * keep: netlist/bobpga.sp
 * expect: settle_ramp_us_1_1 3.2 0.02

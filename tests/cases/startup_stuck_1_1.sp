@@ -4,6 +4,7 @@
 * At 1/1 the common mode arrives at 12 us, after the ramp window; at 7/1 it arrives
 * at 3 us; at 7/7 it is never off, so the current at 1 us counts.
 * bench: startup
+* set: idd_unit=50u idd_fixed=85u
 * stand-in: stand_in_startup.sp
 * keep: netlist/bobpga.sp
 * expect: settle_ramp_us_1_1 1000 0

@@ -3,6 +3,7 @@
 * ------------------------------------------------------------------------------
 * The release settles at 3.0, 3.6 and 4.2 us for 1/1, 7/1 and 7/7.
 * bench: startup
+* set: idd_unit=50u idd_fixed=85u
 * stand-in: stand_in_startup.sp
 * keep: netlist/bobpga.sp
 * expect: settle_pd_us_1_1 3.0 0.02
