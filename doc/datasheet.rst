@@ -78,7 +78,7 @@ supply vdd                   1.08 to 1.32 V
 temperature                  -40 to 85 C
 vocm                         0.69 V, 0.67 to 0.71 V at every corner
 input common mode            within 40 mV of vocm
-differential output          full scale at each code, table of section 4.2
+differential output          full scale at each code, table of section 4.3
 signal source                200 ohm per side
 load                         1 pF per side (ADC input)
 code and pd drive            CMOS levels through 1 kohm
@@ -101,48 +101,50 @@ corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff,
 1.32 V, 85 C, bcs passives). Each corner gives the worst figure of its bench (the
 worst code pair, for instance); min and max are the least and greatest of these over
 the three corners, and typ is tt.
-Every figure is from ``signoff run --release signoff/bobpga.toml`` on the drawn and
+Every figure is from ``signoff run signoff/bobpga.toml`` in ``.ci/run`` on the drawn and
 extracted core (capacitance extraction) with the bias as a schematic and estimated
 wiring between them.
 
 ===========================================  ======  =======  =======  =======  =======
 Parameter                                    Limit   Min      Typ      Max      Unit
 ===========================================  ======  =======  =======  =======  =======
-gain error at 49 code pairs, 100 kHz         +-0.5   0.035    0.097    0.097    dB
-gain error through power-up and code         +-0.5   0.127    0.196    0.196    dB
+gain error at 49 code pairs, 100 kHz         +-0.5   0.065    0.148    0.148    dB
+gain error through power-up and code         +-0.5   0.114    0.191    0.191    dB
 changes, 1 MHz (function bench)
--3 dB bandwidth at 7/1                       >= 20   25.1     27.7     29.7     MHz
-IM3 at 7/1, 9 and 11 MHz, 200 mVpp out       <= -40  -43.0    -42.5    -41.9    dBc
-input noise at 1 MHz, 7/1                    <= 30   9.3      10.1     10.5     nV/rtHz
-offset sigma at 7/1, 30 samples              <= 4    2.39     2.40     2.40     mV
-power at 7/7, tt only                        <= 1.1           0.937             mW
-common-mode loop phase margin                >= 45   82.8     97.1     105.3    deg
-G2 loop phase margin                         >= 45   71.0     71.0     71.1     deg
-start-up after supply ramp and pd release    <= 5    1.78     2.00     2.89     us
-common-mode settling after a code step       <= 1    0.38     0.43     0.64     us
-model against transistors, 49 pairs          +-0.2   -0.0013  -0.0001  0.0002   dB
-output conductance, code-1 G2 load           <= 2    0.38     1.10     1.10     % of gm
+-3 dB bandwidth at 7/1                       >= 20   24.1     27.6     29.8     MHz
+IM3 at 7/1, 9 and 11 MHz, 200 mVpp out       <= -40  -48.0    -48.0    -47.1    dBc
+input noise at 1 MHz, 7/1                    <= 30   9.7      10.4     10.7     nV/rtHz
+offset sigma at 7/1, 30 samples              <= 4    2.77     2.79     2.79     mV
+power at 7/7, tt only                        <= 1.1           1.071             mW
+common-mode loop phase margin                >= 45   85.8     100.7    105.8    deg
+G2 loop phase margin                         >= 45   72.0     72.4     72.9     deg
+start-up after supply ramp and pd release    <= 5    1.74     2.27     3.66     us
+common-mode settling after a code step       <= 1    0.44     0.46     0.66     us
+model against transistors, 49 pairs          +-0.2   -0.0012  -0.0001  -0.0001  dB
+output conductance, code-1 G2 load           <= 2    0.71     1.65     1.65     % of gm
+IM3 at 7/1 over 30 mismatch samples, slow    <= -40  -48.1             -42.9    dBc
 ===========================================  ======  =======  =======  =======  =======
 
 The gain spread under mismatch is held at slow, as the specification sets it, over 30
-samples at each of the 49 code pairs. The worst sigma is 0.094 dB at code 1/1,
-against 0.133 dB (a 3-sigma spread of 0.4 dB). The stretch row of IM3, -46 dBc, is
-missed at every corner (section 3 of the Design notes). The common-mode settling and
+samples at each of the 49 code pairs. The worst sigma is 0.066 dB, against 0.133 dB
+(a 3-sigma spread of 0.4 dB). The stretch row of IM3, -46 dBc, is met at the three
+corners. The common-mode settling and
 the output conductance are rows of the project: the ADC samples within 1 us of a gain
 change, and an output conductance of 2 % of the load's gm moves the gain by 0.17 dB.
 
 The next table gives the same rows at the five corners where supply, temperature and
 process cross: ss and ff at 85 C and 1.08 V, ff at -40 C and 1.08 V, and the two
 corners with resistors opposite to the transistors. They are from ``signoff run
---release signoff/crossings.toml``, on the same extracted core.
+signoff/crossings.toml`` in ``.ci/run``, on the same extracted core.
 
 =======================================  ======  =======  =======  ====
 Parameter                                Limit   Min      Max      Unit
 =======================================  ======  =======  =======  ====
-gain error at 49 code pairs, 100 kHz     +-0.5   -0.396   0.158    dB
-gain error through the function bench    +-0.5   -0.329   0.282    dB
--3 dB bandwidth at 7/1                   >= 20   21.1     35.8     MHz
-common-mode settling after a code step   <= 1    0.42     0.86     us
+gain error at 49 code pairs, 100 kHz     +-0.5   -0.337   0.192    dB
+gain error through the function bench    +-0.5   -0.303   0.247    dB
+-3 dB bandwidth at 7/1                   >= 20   20.5     36.5     MHz
+IM3 at 7/1 (stretch -46)                 <= -40  -49.4    -45.5    dBc
+common-mode settling after a code step   <= 1    0.47     0.91     us
 =======================================  ======  =======  =======  ====
 
 4.2 Figures for integration
@@ -155,24 +157,69 @@ extracted core, from ``make datasheet`` (``signoff sim doc/datasheet.toml BENCH
 =============================================  ========================  =========
 Parameter                                      Value                     Unit
 =============================================  ========================  =========
-supply current in shutdown (pd = 1, 7/7)       27.4 (27.1 to 28.1 over    nA
+supply current in shutdown (pd = 1, 7/7)       27.4 (27.0 to 28.0 over    nA
                                                30 mismatch samples)
 outputs in shutdown                            2.8, both pulled to vss   mV
-PSRR at 1 MHz, 7/1, 30 mismatch samples        70.6 median, 60.9 worst   dB
-CMRR at 1 MHz, 7/1, 30 mismatch samples        63.4 median, 54.3 worst   dB
-THD at 1 MHz, 200 mVpp out, 7/1                -40.1 nominal; -37.8      dB
-                                               median, -31.1 worst over
+PSRR at 1 MHz, 7/1, 30 mismatch samples        71.1 median, 60.8 worst   dB
+CMRR at 1 MHz, 7/1, 30 mismatch samples        64.2 median, 52.5 worst   dB
+THD at 1 MHz, 200 mVpp out, 7/1                -45.0 nominal; -42.2      dB
+                                               median, -34.2 worst over
                                                30 mismatch samples
-input noise density at 1 MHz, 7/1              10.1                      nV/rtHz
+input noise density at 1 MHz, 7/1              10.4                      nV/rtHz
 =============================================  ========================  =========
 
 PSRR and CMRR are the differential gain over the gain from the supply, or from the
 input common mode, to the differential output. The nominal netlist is nearly
-symmetric, so they are given under mismatch (93.5 dB and 87.7 dB nominal). THD is
+symmetric, so they are given under mismatch (88.7 dB and 83.0 dB nominal). THD is
 almost all third harmonic in the nominal run, in line with IM3. Under mismatch the
 second harmonic of the unbalanced pairs adds to it.
 
-4.3 Curves
+4.3 Full scale and overload
+---------------------------
+
+Full scale is the differential output amplitude at which THD at 1 MHz reaches -40 dB,
+from ``bench/fullscale.sp``, which raises a 1 MHz sine in 1 dB steps at each code and
+interpolates the crossing. The following table gives it at the codes where G2 (7/1),
+both arrays (1/1) and G1 (1/7) set it, with the input amplitude there. The three
+sign-off corners are from ``signoff run signoff/bobpga.toml`` and the range over the
+five crossings from ``signoff run signoff/crossings.toml``, on the extracted core.
+
+==========================  =======  =======  =======  ===============  =====
+Figure                      tt       slow     fast     crossings        Unit
+==========================  =======  =======  =======  ===============  =====
+full scale at 7/1           252      244      274      245 to 287       mVpp
+input at full scale, 7/1    34.5     33.6     37.7     34.0 to 41.5     mVpp
+full scale at 1/1           375      356      372      345 to 382       mVpp
+input at full scale, 1/1    377      355      378      355 to 390       mVpp
+full scale at 1/7           29.3     26.7     30.3     27.0 to 30.4     mVpp
+input at full scale, 1/7    211      192      218      194 to 220       mVpp
+==========================  =======  =======  =======  ===============  =====
+
+Full scale misses the project's 280 mVpp row at 7/1 (Design notes, section 2.15),
+and the row stands in signoff/pending. At a < b the output is limited by G1, whose
+unit takes about 190 to 220 mVpp of input before its THD reaches -40 dB, so at 1/7 no
+input gives more than about 27 to 31 mVpp out at -40 dB THD.
+
+Past full scale at a > b, G1 can deliver a times the current that G2 can take, so the
+outputs leave the linear range and move toward the swing limits. They latch in no
+state. ``bench/overload.sp`` applies a 1 MHz burst of three times the full-scale input
+at 7/1 (108 mVpp) for 3 us between two small-signal windows. The following table gives
+the output swing during the burst and the gain 1 us after it, against the gain
+before it.
+
+==================================  =======  =======  =======  ===============  ====
+Figure                              tt       slow     fast     crossings        Unit
+==================================  =======  =======  =======  ===============  ====
+lowest output (at least 0.15)       0.285    0.186    0.386    0.193 to 0.399   V
+vdd less highest output (at least   0.217    0.152    0.315    0.165 to 0.299   V
+0.1)
+gain error 1 us after the burst     0.0002   -0.0015  0.0000   -0.0045 to       dB
+(within 0.1)                                                 0.0002
+==================================  =======  =======  =======  ===============  ====
+
+Under overload each output therefore stays between 0.15 V and vdd - 0.1 V.
+
+4.4 Curves
 ----------
 
 The plots below are made by ``doc/plots.py`` (``make datasheet``) at tt on the
@@ -185,7 +232,7 @@ Gain against frequency, at every b for a = 7 and at every a for b = 1.
 .. image:: gain_error.png
 
 Gain error against 20log(a/b) over the 49 code pairs at tt, slow and fast, from the
-gain bench of ``signoff run --release signoff/bobpga.toml``.
+gain bench of ``signoff run signoff/bobpga.toml`` in ``.ci/run``.
 
 .. image:: two_tone.png
 
@@ -227,8 +274,8 @@ step at every corner.
 =========
 
 The core (both arrays and the common-mode loop) is drawn by ``layout/core.py`` and
-measures 624.8 um by 111.4 um, 69607 um2. It has no DRC error and matches its
-schematic in LVS (``signoff run --release signoff/core.toml``). The bias is not drawn
+measures 656.8 um by 112.8 um, 74092 um2. It has no DRC error and matches its
+schematic in LVS (``signoff run signoff/core.toml``). The bias is not drawn
 yet. Its wiring to the core is estimated at 30 fF on each bias line.
 
 .. image:: layout.png
@@ -284,12 +331,12 @@ run at 7/1 and the shutdown level from a run with pd high, and splits the part o
 output admittance that both arrays share equally between them at 1/1. It then runs
 the model in Icarus at the 49 code pairs against bench/gain.sp on the transistors.
 The following table gives the agreement and the main parameters from ``signoff run
---release signoff/bobpga.toml``.
+signoff/bobpga.toml`` in ``.ci/run``.
 
 =====================================  =======  =======  =======  ====
 Figure                                 tt       slow     fast     Unit
 =====================================  =======  =======  =======  ====
-model minus transistor gain, worst     -0.0001  0.0002   -0.0013  dB
+model minus transistor gain, worst     -0.0001  -0.0001  -0.0012  dB
 gm of a unit (gm2 at b = 1)            131.5    140.4    128.7    uS
 upper swing limit                      0.925    1.025    0.956    V
 lower swing limit                      0.120    0.064    0.204    V
@@ -309,12 +356,13 @@ Configuration           What it judges
 ======================  =====================================================
 signoff/bobpga.toml     every row of the specification and the project's rows
                         at tt, slow and fast; offset over 30 mismatch samples at
-                        each corner and gain spread over 30 samples at slow; the
-                        model row; the planted circuit faults
+                        each corner, gain spread and IM3 over 30 samples at slow;
+                        the model row; the planted circuit faults
 signoff/core.toml       DRC, LVS and the 7/1 bandwidth of the drawn core; the
                         planted layout fault
-signoff/crossings.toml  function, gain, bandwidth and common-mode settling at
-                        the five crossing corners
+signoff/crossings.toml  function, gain, bandwidth, IM3, common-mode settling, full
+                        scale, overload and the common-mode window at the five
+                        crossing corners
 ======================  =====================================================
 
 The planted faults are patches that a copy of the project gets, each with a first line
@@ -334,18 +382,21 @@ an open output connection of     open_unit_connection.patch  LVS of the core
 one G1 unit
 ===============================  ==========================  ==========================
 
-In ``signoff run --release signoff/bobpga.toml`` the shorted cascodes read 0.821 dB of
-gain error and 9.67 % of output conductance at fast, and the open start-up device 1000
-us of start-up at tt and slow, so each fault was caught. The layout fault failed LVS in
-``signoff run --release signoff/core.toml``.
+In ``signoff run signoff/bobpga.toml`` in ``.ci/run`` the shorted cascodes read 0.699 dB
+of gain error and 9.20 % of output conductance at fast, and the open start-up device
+1000 us of start-up at tt, so each fault was caught. The layout fault failed LVS in
+``signoff run signoff/core.toml``.
 
 The project's own tests (``make tests``) run the benches' measurements against
 stand-ins with known answers, the model's self-checking Icarus bench and the model
 bench's arithmetic and decks against a linear stand-in. ``make crossings`` runs every
 bench at the crossing corners outside CI (Design notes, section 4).
 
-Nothing is pending: signoff/pending is empty, and every row of the specification is
-met at every corner that it names. The stretch row of IM3 (-46 dBc) is missed by 3.0
-to 4.1 dB and gates nothing. The bias is a schematic with estimated wiring to the
-drawn core, since the specification asks for the arrays and their common-mode loop to
-be drawn.
+signoff/pending lists what is open. The full-scale row (at least 280 mVpp at 7/1
+and 1/1) is missed at most corners, with its best figures there, and the review
+cases on the core's wire resistance and on the model (Design notes and design
+review) are not built yet. Every row of the specification is met at every corner
+that it names. The stretch row of IM3 (-46 dBc) is met at tt, slow and fast and missed
+at ff with wcs resistors, and gates nothing. The bias is a schematic with estimated
+wiring to the drawn core, since the specification asks for the arrays and their
+common-mode loop to be drawn.

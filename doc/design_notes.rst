@@ -570,25 +570,29 @@ of the specification.
   inside the 15 mV target. On the schematic with the first charge caps it had been
   6.4 to 12.2 mV at slow.
 - The cmfb now draws 29 to 40 uA against the 20 uA of the plan, because its vcp
-  follower sinks 32 uA, and the vbp column of the bias carries 44 uA (section 2.9). Power at 7/7 and tt is 0.937 mW on the extracted core
-  (``signoff run signoff/bobpga.toml``).
+  follower sinks 32 uA, and the vbp column of the bias carries 44 uA (section 2.9).
+  Power at 7/7 and tt is 1.07 mW on the extracted core (``signoff run
+  signoff/bobpga.toml``), 2.6 % inside the 1.1 mW row, so the tail current cannot
+  grow further without taking current from the bias or the cmfb. At ss with bcs
+  resistors, where the tails carry 34.6 uA, it is 1.15 mW (``make crossings``), and the
+  specification states power at typical only.
 - vbn and vcas can source only their own bias currents, 12.5 uA and 6.25 uA, against
   the 20 uA of the plan. The charge caps of each unit now supply most of the gate
   charge on a code step.
-- IM3 at 7/1 is -41.9 to -43.0 dBc on the extracted core (``signoff run
-  signoff/bobpga.toml``). It meets the -40 dBc row but misses the plan's -43 dBc
-  target and the -46 dBc stretch row. The schematic of the present unit gives the
-  same -42.6 dBc at tt (``signoff sim signoff/bobpga.toml im3 --corner tt
-  --schematic``), so the loss against the -46.7 dBc of the earlier unit came with
-  the unit changes of section 2.7, not with the layout. Which of those changes
-  costs it has not been separated.
-- ``.ci/run`` took 2617 s on a clean clone, against the 30 minutes that CI aims at
-  and the 20 minutes of the plan's estimate. The sign-off of ``signoff/bobpga.toml``
-  took 2022 s for its rows and 553 s for its faults, and most of it goes to the 30
-  gain samples at slow, whose operating points each need about 670 Newton iterations
-  of gmin stepping (section 2.11).
-- The stack margins at ff 85 C and 1.08 V and at ff with wcs resistors are 0.001 to
-  0.012 V (section 1), with no room left to spare.
+- IM3 at 7/1 is -47.3 to -48.3 dBc at the three sign-off corners and -45.5 to -49.4
+  dBc at the crossings on the extracted core. The -46 dBc stretch row is missed at ff
+  with wcs resistors only. Over 30 mismatch samples at slow IM3 is -42.6 to -48.5 dBc
+  (``signoff run signoff/bobpga.toml``).
+- Full scale misses its 280 mVpp row at most corners (section 2.15), and the
+  bandwidth at ff with wcs resistors is 20.4 MHz, 2 % above its row.
+- The gain operating points are the cost of CI. Every one of the 49 in a gain run
+  takes about 560 Newton iterations of gmin stepping (section 2.11), and the gain bench
+  runs 33 times in the sign-off of signoff/bobpga.toml, 3 times more in its planted
+  fault and 5 times at the crossings, and the model bench runs it 6 times more. The
+  CPU time of ``.ci/run`` is in the README.
+- The stack margins at ff 85 C and 1.08 V and at ff with wcs resistors are 0.000 to
+  0.012 V at the 50 mV peak (section 2.14), with no room left to spare, so the
+  window at 85 C and 1.08 V ends 20 mV above vocm (section 2.16).
 
 4. Crossings
 ============
