@@ -102,9 +102,10 @@ core. On a clean clone with an empty HOME on 8 cores it took 29.6 minutes of wal
 for this revision. The sign-off runs took 170.0 (signoff/bobpga.toml), 0.7
 (signoff/core.toml) and 24.8 (signoff/crossings.toml) CPU-minutes, 195.5 in all, as
 the script printed them. Its total for the whole script read 0.0, because `times` ran
-in a pipeline, and that line is mended. The tests and the layout build are outside the
-195.5 minutes, so the whole script sits at about the 200 CPU-minute limit. Most of it
-goes to the operating points of the gain bench (Design notes, section 2.11).
+in a pipeline, and that line is mended. `make tests` and `make layout` run again on
+the same clone took 1.6 CPU-minutes, so the whole script took about 197 CPU-minutes,
+inside the 200 CPU-minute limit with little to spare. Most of it goes to the operating
+points of the gain bench (Design notes, section 2.11).
 
 ## 4. Files
 
