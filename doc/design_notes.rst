@@ -559,6 +559,26 @@ which the window bench holds within 0.5 dB at every corner (section 4). The
 +-50 mV window and +-100 mV input range that were aimed at are not reached with this
 stack on a 1.08 V supply.
 
+2.17 Start-up bench on the new unit
+-----------------------------------
+
+The sign-off of the new unit gave no start-up figure at slow. At 7/7 the transient
+stopped 0.34 us after the pd release edge with "timestep too small" at inp, every
+time on the same deck. With the step held to 10 ns the same run settles in 3.66 us
+(``signoff sim signoff/bobpga.toml startup --corner slow``), so the bench holds the
+step to 10 ns at 7/7 only and keeps 20 ns at 1/1 and 7/1, where the run is otherwise
+twice as long.
+
+``make crossings`` then read 1000 us at ss with bcs resistors at every code. The
+bench judges each window against a design supply current, and that still assumed 50
+uA per unit from the old 25 uA tails. The larger tails draw 34.6 uA there, so the
+current sat 30 % above the old design value, on the edge of the bench's 30 % range.
+The design current is now 57.5 uA per unit and 88 uA for the bias and cmfb (the
+slope and intercept of the supply current at tt over 1/1, 7/1 and 7/7), given as
+parameters that the bench's test cases pin to the values they were worked out for.
+Start-up at ss with bcs resistors is then 2.97 us (``signoff sim crossings/bobpga.toml
+startup --corner ss_res_bcs``).
+
 3. Open budgets
 ===============
 
