@@ -608,8 +608,9 @@ of the specification.
 - The gain operating points are the cost of CI. Every one of the 49 in a gain run
   takes about 560 Newton iterations of gmin stepping (section 2.11), and the gain bench
   runs 33 times in the sign-off of signoff/bobpga.toml, 3 times more in its planted
-  fault and 5 times at the crossings, and the model bench runs it 6 times more. The
-  CPU time of ``.ci/run`` is in the README.
+  fault and 5 times at the crossings, and the model bench runs it 6 times more.
+  Two clean-clone runs of ``.ci/run`` took 197 and 235 CPU-minutes (README), so the
+  200 CPU-minute limit is not held.
 - The stack margins at ff 85 C and 1.08 V and at ff with wcs resistors are 0.000 to
   0.012 V at the 50 mV peak (section 2.14), with no room left to spare, so the
   window at 85 C and 1.08 V ends 20 mV above vocm (section 2.16).

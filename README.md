@@ -98,14 +98,17 @@ Other jobs are:
 | `make datasheet` | the datasheet's curves at tt and doc/*.png; needs python3-matplotlib and python3-numpy from the distribution |
 
 `.ci/run` runs the tests, then the three configurations one after another on every
-core. On a clean clone with an empty HOME on 8 cores it took 29.6 minutes of wall time
-for this revision. The sign-off runs took 170.0 (signoff/bobpga.toml), 0.7
-(signoff/core.toml) and 24.8 (signoff/crossings.toml) CPU-minutes, 195.5 in all, as
-the script printed them. Its total for the whole script read 0.0, because `times` ran
-in a pipeline, and that line is mended. `make tests` and `make layout` run again on
-the same clone took 1.6 CPU-minutes, so the whole script took about 197 CPU-minutes,
-inside the 200 CPU-minute limit with little to spare. Most of it goes to the operating
-points of the gain bench (Design notes, section 2.11).
+core. It was run twice on clean clones with an empty HOME on 8 cores, and ended with
+exit 0 both times. The first run (on the revision before the last script change)
+took 29.6 minutes of wall time and 195.5 CPU-minutes for the three sign-offs (170.0,
+0.7 and 24.8 for signoff/bobpga.toml, signoff/core.toml and signoff/crossings.toml);
+its total line for the whole script read 0.0 because `times` ran in a pipeline, and
+`make tests` with `make layout` took another 1.6 CPU-minutes on the same clone. The
+second run, of this revision, took 35.3 minutes and 234.6 CPU-minutes in all (201.8,
+0.9 and 30.0 for the three sign-offs). The same work thus costs 197 to 235
+CPU-minutes on this machine, and the 200 CPU-minute limit and the 30-minute aim are
+not held. Most of it goes to the operating points of the gain bench, about 560 Newton
+iterations of gmin stepping at each of its 49 code pairs (Design notes, section 2.11).
 
 ## 4. Files
 
