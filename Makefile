@@ -19,6 +19,7 @@ tests:
 	python3 tests/run_tests.py
 	$(MAKE) --no-print-directory model-tests
 	python3 tests/test_model_bench.py
+	python3 tests/test_gain_bench.py
 	python3 tests/test_layout_builds.py
 
 .PHONY: model-tests model-params model-sweep

@@ -7,74 +7,24 @@
 The core and bias come from $SIGNOFF_NETLIST at the corner of $SIGNOFF_HEADER.
 bench/model_char.sp gives each array's transconductance and the output admittance
 code by code, from which bobpga.params is written. The model then runs in Icarus
-at the 49 code pairs (bench/model_gain.sv), bench/gain.sp gives the transistor
+at the 49 code pairs (bench/model_gain.sv), bench/gain.py gives the transistor
 gain at the same pairs, and the worst difference is printed.
 """
 
 import math
 import os
-import re
 import subprocess
 import sys
 
-# cells that signoff supplies; every other include is inlined
-CELL_FILES = {"netlist/core.sp", "netlist/gm_array.sp", "netlist/gm_unit.sp",
-              "netlist/cmfb.sp", "netlist/bias.sp"}
+from gain import read_gains, transistor_gains
+from spicerun import BenchError, deck_text, run_ngspice, spiceinit
+
 CODES = range(8)
 PAIRS = [(a, b) for a in range(1, 8) for b in range(1, 8)]
 CROSS = [(a, 1) for a in CODES] + [(1, b) for b in CODES if b != 1]
 LOW_HZ = 100e3
 HIGH_HZ = 1.1e6
 CLOAD = 1e-12                   # ADC input on each output, as in every bench
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-GAIN_LINE = re.compile(rf"^gain_db_a([1-7])_b([1-7]) = ({NUMBER}|nan|-?inf)\s*$", re.I)
-
-
-class BenchError(Exception):
-    pass
-
-
-# ------------------------------------------------------------------------------
-# Decks
-# ------------------------------------------------------------------------------
-def expand(path, out):
-    for line in open(path):
-        m = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-        if m and m.group(1) in CELL_FILES:
-            continue
-        if m and not os.path.isabs(m.group(1)):
-            expand(m.group(1), out)
-            continue
-        out.append(line)
-    return out
-
-
-def deck_text(path, header, netlist):
-    lines = expand(path, [])
-    return "".join(lines[:1] + [f".include {header}\n", f".include {netlist}\n"] + lines[1:])
-
-
-def run_ngspice(folder, name, text):
-    with open(os.path.join(folder, name + ".sp"), "w") as f:
-        f.write(text)
-    proc = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as f:
-        f.write(log)
-    if proc.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited {proc.returncode}")
-    for line in log.splitlines():
-        if re.match(r"^\s*Error\b", line) or "simulation(s) aborted" in line:
-            raise BenchError(f"{name}: {line.strip()}")
-    return log
-
-
-def spiceinit(folder):
-    osdi = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\n")
-        f.writelines(f"osdi {osdi}/{name}\n" for name in OSDI)
 
 
 # ------------------------------------------------------------------------------
@@ -158,21 +108,6 @@ def conductance_ratio_pct(params):
 # ------------------------------------------------------------------------------
 # Comparison
 # ------------------------------------------------------------------------------
-def read_gains(text, source):
-    gains = {}
-    for line in text.splitlines():
-        m = GAIN_LINE.match(line.strip())
-        if m:
-            value = float(m.group(3))
-            if not math.isfinite(value):
-                raise BenchError(f"{source}: gain at {m.group(1)}/{m.group(2)} is {m.group(3)}")
-            gains[(int(m.group(1)), int(m.group(2)))] = value
-    missing = [pair for pair in PAIRS if pair not in gains]
-    if missing:
-        raise BenchError(f"{source}: no gain at {len(missing)} pairs, first {missing[0]}")
-    return gains
-
-
 def worst_difference(model, transistor):
     """Model minus transistor gain at the pair where it is largest in size, and that pair."""
     pair = max(PAIRS, key=lambda p: abs(model[p] - transistor[p]))
@@ -210,8 +145,7 @@ def main():
     write_parameters(params_path, params, corner)
 
     model = read_gains(run_model(folder, params_path), "model")
-    transistor = read_gains(run_ngspice(folder, "gain", deck_text("bench/gain.sp", header, netlist)),
-                            "transistors")
+    transistor = transistor_gains(folder, header, netlist)[0]
     error, (a, b) = worst_difference(model, transistor)
 
     print(f"gm_unit_us = {params['gm2'][1] * 1e6:.4g}")

@@ -20,9 +20,10 @@ import subprocess
 import sys
 import tempfile
 
+from case_runner import report
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
-MISSES = os.path.join(ROOT, "tests", "misses")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 ERROR = re.compile(r"^(Error|ERROR)\b|fatal error|Can't evaluate|no such vector", re.M)
 RUN_LIMIT_S = 900
@@ -152,9 +153,6 @@ def main():
     if shutil.which("ngspice") is None:
         print("ngspice is not on PATH, so no case can run")
         return 1
-    misses = set()
-    if os.path.exists(MISSES):
-        misses = {l.split()[0] for l in open(MISSES) if l.strip() and not l.startswith("#")}
     names = sorted(f[:-3] for f in os.listdir(CASES) if f.endswith(".sp") and not f.startswith("stand_in"))
     only = sys.argv[1:]
     if only:
@@ -162,23 +160,15 @@ def main():
     work = os.path.join(ROOT, "build", "tests")
     os.makedirs(work, exist_ok=True)
     work = tempfile.mkdtemp(dir=work)
-    passed = failed = listed = 0
-    for name in names:
-        try:
-            ok, message = run_case(name, os.path.join(CASES, name + ".sp"), work)
-        except (ValueError, OSError) as err:
-            ok, message = False, f"case could not run: {err}"
-        if ok:
-            passed += 1
-            note = " (listed as a miss, now passes)" if name in misses else ""
-            print(f"pass  {name}: {message}{note}")
-        elif name in misses:
-            listed += 1
-            print(f"miss  {name}: {message} (listed in tests/misses)")
-        else:
-            failed += 1
-            print(f"FAIL  {name}: {message}")
-    print(f"{passed} passed, {failed + listed} failed ({listed} of them listed misses)")
+
+    def results():
+        for name in names:
+            try:
+                ok, message = run_case(name, os.path.join(CASES, name + ".sp"), work)
+            except (ValueError, OSError) as err:
+                ok, message = False, f"case could not run: {err}"
+            yield name, ok, message
+    failed = report(results())
     return 1 if failed or not names else 0
 
 

@@ -7,7 +7,6 @@ linear stand-in of tests/cases/stand_in_model.sp, and its refusal of garbled or
 missing results. Cases listed in tests/misses are run and printed and do not fail
 the run."""
 
-import importlib.util
 import math
 import os
 import shutil
@@ -16,11 +15,11 @@ import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STAND_IN = os.path.join(ROOT, "tests", "cases", "stand_in_model.sp")
-MISSES = os.path.join(ROOT, "tests", "misses")
 
-spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "bench", "model.py"))
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+sys.path.insert(0, os.path.join(ROOT, "tests"))
+from case_runner import load_bench, run_cases, stand_in_folder  # noqa: E402
+
+bench = load_bench("model")
 
 
 # ------------------------------------------------------------------------------
@@ -125,15 +124,6 @@ def case_nan_gain():
 # ------------------------------------------------------------------------------
 # Decks on the stand-in
 # ------------------------------------------------------------------------------
-def stand_in_folder():
-    folder = tempfile.mkdtemp(dir=os.path.join(ROOT, "build", "tests"))
-    header = os.path.join(folder, "header.spice")
-    with open(header, "w") as f:
-        f.write("* stand-in corner\n.param vdd=1.2\n.temp 27\n")
-    bench.spiceinit(folder)
-    return folder, header
-
-
 def case_stand_in_decks():
     folder, header = stand_in_folder()
     log = bench.run_ngspice(folder, "model_char",
@@ -177,29 +167,7 @@ CASES = [case_parameters, case_worst_both_orders, case_missing_run, case_garbled
 
 
 def main():
-    os.chdir(ROOT)
-    os.makedirs(os.path.join(ROOT, "build", "tests"), exist_ok=True)
-    misses = set()
-    if os.path.exists(MISSES):
-        misses = {l.split()[0] for l in open(MISSES) if l.strip() and not l.startswith("#")}
-    passed = failed = listed = 0
-    for case in CASES:
-        name = case.__name__.replace("case_", "model_bench_")
-        try:
-            ok, message = case()
-        except (bench.BenchError, OSError, ValueError, KeyError) as problem:
-            ok, message = False, f"case could not run: {problem}"
-        if ok:
-            passed += 1
-            print(f"pass  {name}: {message}")
-        elif name in misses:
-            listed += 1
-            print(f"miss  {name}: {message} (listed in tests/misses)")
-        else:
-            failed += 1
-            print(f"FAIL  {name}: {message}")
-    print(f"{passed} passed, {failed + listed} failed ({listed} of them listed misses)")
-    return 1 if failed else 0
+    return run_cases(CASES, "model_bench_", (bench.BenchError, OSError, ValueError, KeyError))
 
 
 if __name__ == "__main__":
