@@ -52,8 +52,6 @@ UNIT_DEVICES = {
     "S12":  ("pmos", 6.0,   0.13,  2),
     "S13":  ("nmos", 2.0,   0.13,  1),
     "S14":  ("nmos", 1.0,   0.13,  1),
-    "S15":  ("pmos", 0.5,   0.13,  1),
-    "S16":  ("pmos", 0.5,   0.13,  1),
     "S17":  ("pmos", 0.5,   0.13,  1),
     "S18":  ("pmos", 0.5,   0.13,  1),
     "S1":   ("nmos", 1.0,   0.5,   1),
@@ -110,7 +108,6 @@ UNIT_NETS = {
     "MX1": "outp outn sx",  "MX2": "outn outp sx",  "MXT": "sx tg vss",
     "S9":  "gp enb inp",    "S10": "gp en inp",     "S11": "gp enb vss",
     "S12": "gn enb inn",    "S13": "gn en inn",     "S14": "gn enb vss",
-    "S15": "dp en vdd",     "S16": "dn en vdd",
     "S17": "sp en vdd",     "S18": "sx en vdd",
     "S1":  "tg enbb vbn",   "S2":  "tg enb vss",
     "S3":  "lg en vbp",     "S4":  "lg enb vbp",    "S5":  "lg en vdd",
@@ -145,7 +142,7 @@ UNIT_ROWS = [
     "ptap S3 S11 S10 M1 |   | M2 S13 S14 S6 ptap",
     "ntap S4 S5 S9    |     | S12 S8 S7 MEP MEP2 ntap",
     "ptap M3 MX2      |     | MX1 M4      ptap",
-    "ntap S16 M10 M8  |     | M7 M9 S15   ntap",
+    "ntap M10 M8      |     | M7 M9       ntap",
     "ntap M6 S17      |     | S18 M5      ntap",
 ]
 UNIT_PORTS = "vss outn inp en vbn vcas vbp vcp inn outp vdd"

@@ -24,20 +24,16 @@ XM2   dp  gn  sn  vss sg13_lv_nmos w=6u   l=0.13u ng=2 as=1.74p  ad=1.44p  ps=13
 XM3   outn vcas dn vss sg13_lv_nmos w=16u l=1u    ng=4 as=4.24p  ad=3.84p  ps=18.1u pd=1.92u  ; W=16u for a low VDSAT in the room left at 85 C
 XM4   outp vcas dp vss sg13_lv_nmos w=16u l=1u    ng=4 as=4.24p  ad=3.84p  ps=18.1u pd=1.92u  ; L=1u for gm ro near 20
 
-* idle node holders
-* In an idle unit only leakage reached the cascode sources, the pair's sources (joined
-* through XRD) and the canceller's source. Each floated where the leakage of the
-* devices around it balanced, which at -40 C is below the simulator's gmin, so
-* operating points left them tens of mV apart from run to run, moved the gain by up
-* to 0.004 dB, and took up to 600 Newton iterations. While the unit is idle all four
-* are held at vdd. The cascodes then have their source at vdd and their drain at the
-* output, 0.09 V below vcas and raised 0.69 V above the body, so they stay off; the
-* pair, bleeders and canceller see no voltage across them, and only the tails carry
-* leakage, from vdd to vss. A hold to the output instead would add each idle cascode
-* source's 20 fF to the outputs and cost 3 % of bandwidth at fast.
-XS15  dp  en  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  ; minimum size: only leakage to hold, 0.4 fF on each node
-XS16  dn  en  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XS17  sp  en  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  ; the tail empties sp in under 2 ns on enable
+* idle source holders
+* In an idle unit only leakage reached the pair's sources (joined through XRD) and the
+* canceller's source. Each floated where the leakage of the devices around it
+* balanced, below the simulator's gmin at -40 C, and an operating point took up to
+* 600 Newton iterations to settle them. While the unit is idle both are held at vdd,
+* where the pair and the canceller are reverse biased and only the tails carry
+* leakage, from vdd to vss. The cascode sources still float: held at vdd, the idle
+* cascodes conduct from them into an output swung 0.2 V below vocm (design notes,
+* section 2.18).
+XS17  sp  en  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  ; minimum size: only leakage to hold; the tail empties sp in under 2 ns on enable
 XS18  sx  en  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * bleeders into the cascode sources
