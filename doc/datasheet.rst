@@ -108,7 +108,7 @@ wiring between them.
 ===========================================  ======  =======  =======  =======  =======
 Parameter                                    Limit   Min      Typ      Max      Unit
 ===========================================  ======  =======  =======  =======  =======
-gain error at 49 code pairs, 100 kHz         +-0.5   0.065    0.148    0.148    dB
+gain error at 49 code pairs, DC              +-0.5   0.065    0.148    0.148    dB
 gain error through power-up and code         +-0.5   0.114    0.191    0.191    dB
 changes, 1 MHz (function bench)
 -3 dB bandwidth at 7/1                       >= 20   24.1     27.6     29.8     MHz
@@ -125,7 +125,10 @@ output conductance, code-1 G2 load           <= 2    0.71     1.65     1.65     
 IM3 at 7/1 over 30 mismatch samples, slow    <= -40  -48.1             -42.9    dBc
 ===========================================  ======  =======  =======  =======  =======
 
-The gain spread under mismatch is held at slow, as the specification sets it, over 30
+The gain is the slope of the differential output between two operating points, the
+input 0.25 mV times b / a either side of vocm at the output. It is the DC gain, and
+within 0.0002 dB of the gain at 100 kHz at every code pair (design notes, section
+2.18). The gain spread under mismatch is held at slow, as the specification sets it, over 30
 samples at each of the 49 code pairs. The worst sigma is 0.066 dB, against 0.133 dB
 (a 3-sigma spread of 0.4 dB). The stretch row of IM3, -46 dBc, is met at the three
 corners. The common-mode settling and
@@ -140,7 +143,7 @@ signoff/crossings.toml`` in ``.ci/run``, on the same extracted core.
 =======================================  ======  =======  =======  ====
 Parameter                                Limit   Min      Max      Unit
 =======================================  ======  =======  =======  ====
-gain error at 49 code pairs, 100 kHz     +-0.5   -0.337   0.192    dB
+gain error at 49 code pairs, DC          +-0.5   -0.337   0.192    dB
 gain error through the function bench    +-0.5   -0.303   0.247    dB
 -3 dB bandwidth at 7/1                   >= 20   20.5     36.5     MHz
 IM3 at 7/1 (stretch -46)                 <= -40  -49.4    -45.5    dBc

@@ -330,7 +330,9 @@ takes 700 to 1400. Holding only the 143 nodes that agree within 20 mV between th
 1/1 and 6/6 solutions fails at 1/1 as well. Code pins that follow the AC frequency
 (``hertz``), so that one AC sweep steps the codes and re-solves the operating point
 from the previous one, give the same gains but fall to gmin stepping at every point,
-and crash ngspice with KLU. The gain bench is therefore unchanged.
+and crash ngspice with KLU. The gain bench was therefore left as it was; section 2.18
+gives the start that replaced it, and the idle units' nodes that this paragraph
+missed.
 
 The two-tone transient has settled long before its measuring window. One slow run
 measured over windows from 0.5 us to 2 us after the start, and IM3 moved by 0.003
@@ -526,7 +528,8 @@ at tt (``signoff sim crossings/bobpga.toml fullscale --corner CORNER``). Less bl
 No attempt gives 280 mVpp at every corner with 20 MHz at ff with wcs resistors. The
 unit keeps the 6u pair and XRD at 16u. Its full scale at each corner, and the row in
 signoff/pending, are in section 4. The next lever is the output capacitance: the
-core's wiring and the drains of the six idle G2 units at 7/1.
+core's wiring and the six idle G2 units at 7/1, whose cascode sources section 2.18
+finds to be most of it at 85 C.
 
 2.16 Common-mode window and input range
 ---------------------------------------
@@ -578,6 +581,76 @@ slope and intercept of the supply current at tt over 1/1, 7/1 and 7/7), given as
 parameters that the bench's test cases pin to the values they were worked out for.
 Start-up at ss with bcs resistors is then 2.97 us (``signoff sim crossings/bobpga.toml
 startup --corner ss_res_bcs``).
+
+2.18 Floating nodes of idle units, and the gain bench's operating points
+-----------------------------------------------------------------------
+
+Section 2.11 found no node without a DC path. That was wrong for idle units. In an
+idle unit the tails and the pair are off, so the pair's sources (sp and sn, joined
+through XRD), the canceller's source sx and the cascode sources dp and dn are reached
+only by the leakage of the devices around them, which at -40 C is below ngspice's
+gmin. They showed up once the gain came from two operating points a pair instead of
+one AC run (below): repeating the same operating point moved the cascode sources of
+the idle units by 75 mV and the differential output by 0.2 uV, and at mismatch
+sample 3 at slow the gain at 4/1 read 12.0764 dB from the slope against 12.0731 dB
+from two operating points found from zero and 12.0730 dB by AC at 10 Hz. At sample 19
+one operating point took 600 Newton iterations to settle.
+
+Three holds were tried, each drawn by ``layout/core.py`` and extracted
+(``signoff run signoff/core.toml`` PASS each time):
+
+- The cascode sources held at their outputs by an NMOS switch on enb, so that an idle
+  cascode carries nothing. The bandwidth at 7/1 and fast fell from 24.1 to 23.3 MHz
+  (``signoff sim signoff/bobpga.toml bandwidth --corner fast``): through the switch,
+  each idle cascode source's capacitance joins the output.
+- dp, dn, sp and sx all held at vdd by PMOS switches on en. Repeated operating
+  points then agreed, and the bandwidth at 7/1 rose to 32.8 MHz at fast and to 25.5
+  MHz at ff with wcs resistors (from 20.5, ``signoff sim signoff/crossings.toml
+  bandwidth --corner ff_res_wcs``). Most of an idle unit's output capacitance at
+  85 C is therefore its cascode source, reached through the weakly conducting idle
+  cascode, whose gate at vcas (0.78 V) lies 0.09 V above the outputs. But the
+  full-scale bench stopped at ff with wcs resistors at 1/1, where THD was -39.1 dB
+  already at its first step (``signoff sim signoff/crossings.toml fullscale --corner
+  ff_res_wcs``): with its source at vdd, an idle cascode conducts into an output swung
+  below vocm. With XRD lengthened to 20u on top, full scale at 7/1 reached 282.7 mVpp
+  at slow, 277.9 at ss with bcs resistors and 301.1 at ff, -40 C, with 23.7 MHz at ff
+  with wcs resistors, and 1/1 stopped the same way at ff with wcs resistors.
+- sp and sx held at vdd (XS17, XS18), with the cascode sources left floating as
+  before. This is the unit now. The pair and the canceller are then reverse biased
+  in an idle unit and only the tails carry leakage, from vdd to vss. Repeated
+  operating points agree within 1e-11 V, and none of the 31 gain runs at slow needed
+  more than a clamped start (``signoff sim signoff/bobpga.toml gain --corner slow``).
+
+The cascode sources stay the lever for both bandwidth and full scale (section 2.15):
+held at vdd, they take a quarter of the output capacitance at 85 C off the outputs,
+but only if the idle cascode is switched off at its gate. That needs a cascode gate
+per unit switched between vcas and vss, and about 250 fF of gate charge supplied on
+each enable like XCT and XCL supply the tail and load gates'. It is not built.
+
+From zero, every operating point of the drawn core takes about 500 Newton iterations
+of gmin stepping. The gain bench is now a command bench, ``bench/gain.py``. It finds
+four operating points from zero (``bench/gain_ref.sp``, at 1/1, 2/3, 4/2 and 7/7,
+where every code bit is on in some and off in others and no two bits follow the
+same or the opposite pattern). Each node of the amplifier then gets the code bit
+whose on and off pattern fits its four voltages best, with its voltage in either
+state, or else a plane in the two codes where that fits much better. ``bench/gain.sp``
+runs one three-point DC sweep for each pair: the first point holds every node at its
+prediction for the pair through a clamp of 1 S, and the next two release the clamps,
+which then carry no current, and apply +-delta about vocm at the input (0.25 mV times
+b / a, so the output moves +-0.25 mV). The gain is the slope between the two, with
+reltol 1e-7 and vntol 1 nV, since it is a difference of two operating points. At the
+nominal slow corner the four references take 1921 Newton iterations and the 49 pairs
+641, 25 s of CPU time in all on one core, against 30886 iterations and 161 s for the
+former deck on the same extraction (the gain folder of ``signoff run
+signoff/bobpga.toml``, both decks run again with ngspice's rusage). The deck without
+clamps gives the same gains (``tests/test_gain_bench.py`` checks this
+with clamps 0.1 V off every node of a stand-in), each pair starting from gmin
+stepping instead.
+
+The DC slope and the former AC gain at 100 kHz agree within 0.0002 dB at all 49 pairs
+on the nominal slow corner and on mismatch samples 3, 7, 11, 19 and 28 (the former
+deck run on the same extraction; it prints six digits). The amplifier's pole lies
+above 20 MHz, so the DC gain is the gain in band.
 
 3. Open budgets
 ===============

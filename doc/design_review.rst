@@ -252,6 +252,19 @@ signoff/crossings.toml`` of this revision unless it names another run.
      - ``tests/test_layout_builds.py`` in ``make tests`` (three copies, 30 rounds of
        builds at once); clean-clone CI
      - met, 90 of 90 builds with the fix, 8 of 90 failed without it
+   * - 17
+     - The same clean-clone run took 30.0 minutes and 189 CPU-minutes, most of it in
+       the gain bench, whose 49 operating points each took hundreds of Newton
+       iterations of gmin stepping. The sources of idle units were reached by
+       leakage alone, so operating points left them wherever gmin did.
+     - CI over its time
+     - Idle units hold their pair and canceller sources at vdd. The gain bench starts
+       each code pair from clamps that four reference operating points predict, and
+       takes the gain from two operating points about vocm (Design notes, section
+       2.18).
+     - ``tests/test_gain_bench.py`` in ``make tests``; clean-clone CI, which prints
+       its CPU time
+     - CI_STATUS
    * - 18
      - IM3 at 7/1 and slow over 30 mismatch samples read -42.7 to -36.2 dBc, 6 samples
        above -40 dBc. The one G2 unit carried the signal current and G1's offset
