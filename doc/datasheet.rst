@@ -108,28 +108,28 @@ wiring between them.
 ===========================================  ======  =======  =======  =======  =======
 Parameter                                    Limit   Min      Typ      Max      Unit
 ===========================================  ======  =======  =======  =======  =======
-gain error at 49 code pairs, DC              +-0.5   0.065    0.148    0.148    dB
-gain error through power-up and code         +-0.5   0.114    0.191    0.191    dB
+gain error at 49 code pairs, DC              +-0.5   0.053    0.149    0.149    dB
+gain error through power-up and code         +-0.5   0.099    0.189    0.189    dB
 changes, 1 MHz (function bench)
--3 dB bandwidth at 7/1                       >= 20   24.1     27.6     29.8     MHz
-IM3 at 7/1, 9 and 11 MHz, 200 mVpp out       <= -40  -48.0    -48.0    -47.1    dBc
+-3 dB bandwidth at 7/1                       >= 20   24.0     27.6     29.8     MHz
+IM3 at 7/1, 9 and 11 MHz, 200 mVpp out       <= -40  -47.9    -47.9    -46.9    dBc
 input noise at 1 MHz, 7/1                    <= 30   9.7      10.4     10.7     nV/rtHz
-offset sigma at 7/1, 30 samples              <= 4    2.77     2.79     2.79     mV
+offset sigma at 7/1, 30 samples              <= 4    2.76     2.79     2.79     mV
 power at 7/7, tt only                        <= 1.1           1.071             mW
-common-mode loop phase margin                >= 45   85.8     100.7    105.8    deg
-G2 loop phase margin                         >= 45   72.0     72.4     72.9     deg
-start-up after supply ramp and pd release    <= 5    1.74     2.27     3.66     us
-common-mode settling after a code step       <= 1    0.44     0.46     0.66     us
-model against transistors, 49 pairs          +-0.2   -0.0012  -0.0001  -0.0001  dB
-output conductance, code-1 G2 load           <= 2    0.71     1.65     1.65     % of gm
-IM3 at 7/1 over 30 mismatch samples, slow    <= -40  -48.1             -42.9    dBc
+common-mode loop phase margin                >= 45   85.2     100.6    105.8    deg
+G2 loop phase margin                         >= 45   72.0     72.3     72.9     deg
+start-up after supply ramp and pd release    <= 5    1.73     2.27     3.69     us
+common-mode settling after a code step       <= 1    0.51     0.54     0.68     us
+model against transistors, 49 pairs          +-0.2   -0.0015  -0.0015  -0.0002  dB
+output conductance, code-1 G2 load           <= 2    0.58     1.65     1.65     % of gm
+IM3 at 7/1 over 30 mismatch samples, slow    <= -40  -48.3             -44.2    dBc
 ===========================================  ======  =======  =======  =======  =======
 
 The gain is the slope of the differential output between two operating points, the
 input 0.25 mV times b / a either side of vocm at the output. It is the DC gain, and
 within 0.0002 dB of the gain at 100 kHz at every code pair (design notes, section
 2.18). The gain spread under mismatch is held at slow, as the specification sets it, over 30
-samples at each of the 49 code pairs. The worst sigma is 0.066 dB, against 0.133 dB
+samples at each of the 49 code pairs. The worst sigma is 0.078 dB, against 0.133 dB
 (a 3-sigma spread of 0.4 dB). The stretch row of IM3, -46 dBc, is met at the three
 corners. The common-mode settling and
 the output conductance are rows of the project: the ADC samples within 1 us of a gain
@@ -143,11 +143,11 @@ signoff/crossings.toml`` in ``.ci/run``, on the same extracted core.
 =======================================  ======  =======  =======  ====
 Parameter                                Limit   Min      Max      Unit
 =======================================  ======  =======  =======  ====
-gain error at 49 code pairs, DC          +-0.5   -0.337   0.192    dB
-gain error through the function bench    +-0.5   -0.303   0.247    dB
+gain error at 49 code pairs, DC          +-0.5   -0.346   0.193    dB
+gain error through the function bench    +-0.5   -0.314   0.247    dB
 -3 dB bandwidth at 7/1                   >= 20   20.5     36.5     MHz
-IM3 at 7/1 (stretch -46)                 <= -40  -49.4    -45.5    dBc
-common-mode settling after a code step   <= 1    0.47     0.91     us
+IM3 at 7/1 (stretch -46)                 <= -40  -49.3    -45.3    dBc
+common-mode settling after a code step   <= 1    0.53     0.68     us
 =======================================  ======  =======  =======  ====
 
 4.2 Figures for integration
@@ -190,10 +190,10 @@ five crossings from ``signoff run signoff/crossings.toml``, on the extracted cor
 ==========================  =======  =======  =======  ===============  =====
 Figure                      tt       slow     fast     crossings        Unit
 ==========================  =======  =======  =======  ===============  =====
-full scale at 7/1           252      244      274      245 to 287       mVpp
-input at full scale, 7/1    34.5     33.6     37.7     34.0 to 41.5     mVpp
-full scale at 1/1           375      356      372      345 to 382       mVpp
-input at full scale, 1/1    377      355      378      355 to 390       mVpp
+full scale at 7/1           252      244      287      245 to 302       mVpp
+input at full scale, 7/1    34.5     33.6     39.5     34.1 to 43.6     mVpp
+full scale at 1/1           374      356      337      319 to 381       mVpp
+input at full scale, 1/1    376      355      344      331 to 389       mVpp
 full scale at 1/7           29.3     26.7     30.3     27.0 to 30.4     mVpp
 input at full scale, 1/7    211      192      218      194 to 220       mVpp
 ==========================  =======  =======  =======  ===============  =====
@@ -213,11 +213,11 @@ before it.
 ==================================  =======  =======  =======  ===============  ====
 Figure                              tt       slow     fast     crossings        Unit
 ==================================  =======  =======  =======  ===============  ====
-lowest output (at least 0.15)       0.285    0.186    0.386    0.193 to 0.399   V
-vdd less highest output (at least   0.217    0.152    0.315    0.165 to 0.299   V
+lowest output (at least 0.15)       0.406    0.275    0.486    0.259 to 0.482   V
+vdd less highest output (at least   0.190    0.144    0.253    0.144 to 0.215   V
 0.1)
-gain error 1 us after the burst     0.0002   -0.0015  0.0000   -0.0045 to       dB
-(within 0.1)                                                 0.0002
+gain error 1 us after the burst     -0.0004  -0.0014  0.0000   -0.0036 to       dB
+(within 0.1)                                                 0.0001
 ==================================  =======  =======  =======  ===============  ====
 
 Under overload each output therefore stays between 0.15 V and vdd - 0.1 V.
@@ -277,7 +277,7 @@ step at every corner.
 =========
 
 The core (both arrays and the common-mode loop) is drawn by ``layout/core.py`` and
-measures 656.8 um by 112.8 um, 74092 um2. It has no DRC error and matches its
+measures 656.8 um by 114.3 um, 75077 um2. It has no DRC error and matches its
 schematic in LVS (``signoff run signoff/core.toml``). The bias is not drawn
 yet. Its wiring to the core is estimated at 30 fF on each bias line.
 

@@ -620,6 +620,15 @@ Three holds were tried, each drawn by ``layout/core.py`` and extracted
   in an idle unit and only the tails carry leakage, from vdd to vss. Repeated
   operating points agree within 1e-11 V, and none of the 31 gain runs at slow needed
   more than a clamped start (``signoff sim signoff/bobpga.toml gain --corner slow``).
+  The held sx has a cost at large swings: the idle canceller, its gates on the
+  outputs, then conducts from sx into the lower output. At fast, full scale at 1/1 is
+  336.7 mVpp with XS18 and 369.0 mVpp without it, and at 7/1 286.7 against 275.9
+  (``signoff run signoff/bobpga.toml``, and ``signoff sim signoff/bobpga.toml
+  fullscale --corner fast`` on a copy without XS18). Without XS18, 2 of the 30 gain
+  runs at slow failed, their released points falling to a fresh operating point that
+  ngspice could not find, and 2 more needed gmin stepping. Full scale at 1/1 stays
+  above 7/1 at every corner (section 4), so the full-scale row is not moved, and
+  XS18 stays.
 
 The cascode sources stay the lever for both bandwidth and full scale (section 2.15):
 held at vdd, they take a quarter of the output capacitance at 85 C off the outputs,
@@ -678,12 +687,11 @@ of the specification.
   (``signoff run signoff/bobpga.toml``).
 - Full scale misses its 280 mVpp row at most corners (section 2.15), and the
   bandwidth at ff with wcs resistors is 20.4 MHz, 2 % above its row.
-- The gain operating points are the cost of CI. Every one of the 49 in a gain run
-  takes about 560 Newton iterations of gmin stepping (section 2.11), and the gain bench
-  runs 33 times in the sign-off of signoff/bobpga.toml, 3 times more in its planted
-  fault and 5 times at the crossings, and the model bench runs it 6 times more.
-  Two clean-clone runs of ``.ci/run`` took 197 and 235 CPU-minutes (README), so the
-  200 CPU-minute limit is not held.
+- The gain operating points were the cost of CI, about 560 Newton iterations of gmin
+  stepping at each of the 49 code pairs of every gain run (section 2.11), and two
+  clean-clone runs of ``.ci/run`` took 197 and 235 CPU-minutes. The gain bench now
+  starts each pair from clamps (section 2.18); the CPU time of ``.ci/run`` on this
+  revision is in the README.
 - The stack margins at ff 85 C and 1.08 V and at ff with wcs resistors are 0.000 to
   0.012 V at the 50 mV peak (section 2.14), with no room left to spare, so the
   window at 85 C and 1.08 V ends 20 mV above vocm (section 2.16).

@@ -30,9 +30,11 @@ XM4   outp vcas dp vss sg13_lv_nmos w=16u l=1u    ng=4 as=4.24p  ad=3.84p  ps=18
 * balanced, below the simulator's gmin at -40 C, and an operating point took up to
 * 600 Newton iterations to settle them. While the unit is idle both are held at vdd,
 * where the pair and the canceller are reverse biased and only the tails carry
-* leakage, from vdd to vss. The cascode sources still float: held at vdd, the idle
-* cascodes conduct from them into an output swung 0.2 V below vocm (design notes,
-* section 2.18).
+* leakage, from vdd to vss. At a large swing the idle canceller conducts a little from
+* sx into the lower output, which costs 9 % of full scale at 1/1 and fast and adds 4 %
+* at 7/1; left floating, sx made 2 of 30 gain runs at slow fail. The cascode sources
+* still float: held at vdd, the idle cascodes conduct from them into an output swung
+* 0.2 V below vocm (design notes, section 2.18).
 XS17  sp  en  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  ; minimum size: only leakage to hold; the tail empties sp in under 2 ns on enable
 XS18  sx  en  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 

@@ -46,31 +46,31 @@ full-scale row, which stands in signoff/pending.
 
 | Row | Limit | tt | slow | fast | Status |
 |-----|-------|----|------|------|--------|
-| function, gain error through power-up and code changes (dB) | +-0.5 | 0.191 | 0.152 | 0.114 | met |
-| gain error, 49 code pairs, from two operating points each (dB) | +-0.5 | 0.148 | 0.097 | 0.065 | met |
-| gain sigma under mismatch, worst code pair, 30 samples (dB) | 0.133 | | 0.066 | | met |
-| bandwidth at 7/1 (MHz) | >= 20 | 27.6 | 29.8 | 24.1 | met |
-| IM3 at 7/1, 9 and 11 MHz, 200 mVpp (dBc) | <= -40 | -48.0 | -47.1 | -47.1 | met |
-| IM3, stretch (dBc) | <= -46 | -48.0 | -47.1 | -47.1 | met |
+| function, gain error through power-up and code changes (dB) | +-0.5 | 0.189 | 0.152 | 0.099 | met |
+| gain error, 49 code pairs, from two operating points each (dB) | +-0.5 | 0.149 | 0.097 | 0.053 | met |
+| gain sigma under mismatch, worst code pair, 30 samples (dB) | 0.133 | | 0.078 | | met |
+| bandwidth at 7/1 (MHz) | >= 20 | 27.6 | 29.8 | 24.0 | met |
+| IM3 at 7/1, 9 and 11 MHz, 200 mVpp (dBc) | <= -40 | -47.9 | -46.9 | -47.1 | met |
+| IM3, stretch (dBc) | <= -46 | -47.9 | -46.9 | -47.1 | met |
 | input noise at 1 MHz, 7/1 (nV/rtHz) | <= 30 | 10.4 | 9.7 | 10.7 | met |
-| offset sigma at 7/1, 30 samples (mV) | <= 4 | 2.79 | 2.79 | 2.77 | met |
+| offset sigma at 7/1, 30 samples (mV) | <= 4 | 2.79 | 2.76 | 2.78 | met |
 | power at 7/7 (mW) | <= 1.1 | 1.071 | | | met |
-| common-mode loop phase margin (deg) | >= 45 | 100.7 | 105.8 | 85.8 | met |
-| G2 loop phase margin (deg) | >= 45 | 72.4 | 72.0 | 72.9 | met |
-| start-up after supply ramp and pd release (us) | <= 5 | 2.27 | 3.66 | 1.74 | met |
-| model against transistors, 49 code pairs (dB) | +-0.2 | -0.0001 | -0.0001 | -0.0012 | met |
-| common-mode settling after a code step, project row (us) | <= 1 | 0.46 | 0.66 | 0.44 | met |
-| output conductance with the code-1 G2 load, project row (%) | <= 2 | 1.65 | 1.14 | 0.71 | met |
-| IM3 at slow, every one of 30 mismatch samples, project row (dBc) | <= -40 | | -42.9 | | met |
-| full scale at -40 dB THD, 1 MHz, lower of 7/1 and 1/1, project row (mVpp) | >= 280 | 252 | 244 | 274 | missed, pending |
-| gain 1 us after a 3x full-scale overload, project row (dB) | +-0.1 | 0.0002 | -0.0015 | 0.0000 | met |
-| gain at the edges of the vocm window and input range, project row (dB) | +-0.5 | 0.173 | 0.156 | 0.078 | met |
+| common-mode loop phase margin (deg) | >= 45 | 100.6 | 105.8 | 85.2 | met |
+| G2 loop phase margin (deg) | >= 45 | 72.3 | 72.0 | 72.9 | met |
+| start-up after supply ramp and pd release (us) | <= 5 | 2.27 | 3.69 | 1.73 | met |
+| model against transistors, 49 code pairs (dB) | +-0.2 | -0.0015 | -0.0002 | -0.0012 | met |
+| common-mode settling after a code step, project row (us) | <= 1 | 0.54 | 0.68 | 0.51 | met |
+| output conductance with the code-1 G2 load, project row (%) | <= 2 | 1.65 | 1.14 | 0.58 | met |
+| IM3 at slow, every one of 30 mismatch samples, project row (dBc) | <= -40 | | -44.2 | | met |
+| full scale at -40 dB THD, 1 MHz, lower of 7/1 and 1/1, project row (mVpp) | >= 280 | 252 | 244 | 287 | missed, pending |
+| gain 1 us after a 3x full-scale overload, project row (dB) | +-0.1 | -0.0004 | -0.0014 | 0.0000 | met |
+| gain at the edges of the vocm window and input range, project row (dB) | +-0.5 | 0.173 | 0.156 | 0.066 | met |
 
-The stretch row of IM3 is met at tt, slow and fast (-47.1 dBc worst) and missed only at
-ff, 85 C, 1.32 V with wcs resistors (-45.5 dBc). `signoff run signoff/core.toml`
+The stretch row of IM3 is met at tt, slow and fast (-46.9 dBc worst) and missed only at
+ff, 85 C, 1.32 V with wcs resistors (-45.3 dBc). `signoff run signoff/core.toml`
 ended SIGNOFF PASS (DRC, LVS, the drawn core's bandwidth and the layout fault), and
 `signoff run signoff/crossings.toml` met every row at the five crossing corners except
-full scale (245 to 287 mVpp).
+full scale (245 to 302 mVpp).
 
 ## 3. Use
 
