@@ -77,7 +77,7 @@ Condition                    Value
 supply vdd                   1.08 to 1.32 V
 temperature                  -40 to 85 C
 vocm                         0.69 V, 0.67 to 0.71 V at every corner
-input common mode            within 40 mV of vocm
+input common mode            within 35 mV of vocm
 differential output          full scale at each code, table of section 4.3
 signal source                200 ohm per side
 load                         1 pF per side (ADC input)
@@ -385,8 +385,8 @@ an open output connection of     open_unit_connection.patch  LVS of the core
 one G1 unit
 ===============================  ==========================  ==========================
 
-In ``signoff run signoff/bobpga.toml`` in ``.ci/run`` the shorted cascodes read 0.699 dB
-of gain error and 9.20 % of output conductance at fast, and the open start-up device
+In ``signoff run signoff/bobpga.toml`` in ``.ci/run`` the shorted cascodes read 0.697 dB
+of gain error and 9.42 % of output conductance at fast, and the open start-up device
 1000 us of start-up at tt, so each fault was caught. The layout fault failed LVS in
 ``signoff run signoff/core.toml``.
 

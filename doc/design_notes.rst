@@ -690,8 +690,8 @@ of the specification.
 - The gain operating points were the cost of CI, about 560 Newton iterations of gmin
   stepping at each of the 49 code pairs of every gain run (section 2.11), and two
   clean-clone runs of ``.ci/run`` took 197 and 235 CPU-minutes. The gain bench now
-  starts each pair from clamps (section 2.18); the CPU time of ``.ci/run`` on this
-  revision is in the README.
+  starts each pair from clamps (section 2.18), and ``.ci/run`` on a clean clone of
+  this revision took 138.3 CPU-minutes and 23.6 minutes on 8 cores (README).
 - The stack margins at ff 85 C and 1.08 V and at ff with wcs resistors are 0.000 to
   0.012 V at the 50 mV peak (section 2.14), with no room left to spare, so the
   window at 85 C and 1.08 V ends 20 mV above vocm (section 2.16).
@@ -702,24 +702,25 @@ of the specification.
 ``signoff run signoff/crossings.toml`` holds the function, gain and bandwidth rows,
 the settling after a code step, IM3, full scale, the overload rows and the gain at
 the edges of the common-mode window at five corners that the three sign-off corners
-leave out, on the extracted core, and CI runs it. Its run on the unit of section 2.14
-with vocm at 0.69 V gave the following figures.
+leave out, on the extracted core, and CI runs it. Its run on the unit of section 2.18
+(idle pair and canceller sources held at vdd) with vocm at 0.69 V gave the following
+figures.
 
 ==========================  ==========  ==========  ==========  ==========  ==========
 Figure                      ss, 85 C    ff, 85 C    ff, -40 C   ss, -40 C   ff, 85 C
                             1.08 V      1.08 V      1.08 V      1.08 V      1.32 V
                             wcs         bcs         bcs         bcs         wcs
 ==========================  ==========  ==========  ==========  ==========  ==========
-function (dB)               -0.268      -0.279      0.280       0.099       0.179
-gain (dB)                   -0.283      -0.313      0.228       0.040       0.128
-bandwidth (MHz)             25.6        24.8        30.7        36.3        20.4
-cm step settling (us)       0.61        0.47        0.50        0.60        0.91
-IM3 (dBc)                   -49.6       -47.7       -48.1       -46.9       -45.6
-full scale (mVpp)           254         289         254         248         249
-overload recovery (dB)      -0.0046     0.0001      0.0002      -0.0014     -0.0002
-lowest output (V)           0.303       0.398       0.275       0.193       0.379
-vdd less highest output (V) 0.201       0.214       0.165       0.170       0.299
-window gain error (dB)      -0.417      -0.473      0.286       -0.293      0.141
+function (dB)               -0.298      -0.314      0.247       0.061       0.134
+gain (dB)                   -0.311      -0.346      0.193       -0.002      0.087
+bandwidth (MHz)             25.7        24.8        30.8        36.5        20.5
+cm step settling (us)       0.68        0.53        0.56        0.61        0.67
+IM3 (dBc)                   -49.3       -47.5       -47.6       -46.5       -45.3
+full scale (mVpp)           252         302         251         245         257
+overload recovery (dB)      -0.0036     0.0001      -0.0005     -0.0015     0.0001
+lowest output (V)           0.349       0.450       0.388       0.259       0.482
+vdd less highest output (V) 0.197       0.203       0.144       0.167       0.215
+window gain error (dB)      -0.444      -0.479      0.249       -0.283      0.099
 ==========================  ==========  ==========  ==========  ==========  ==========
 
 Full scale misses its 280 mVpp row at four of the five corners (section 2.15) and
@@ -727,26 +728,25 @@ stands in signoff/pending. The stretch row of IM3 is missed at ff with wcs resis
 only.
 
 ``make crossings`` runs every bench at the same corners, without mismatch. Its run on
-the unit and bias as they now stand met every row of the specification at all five
-corners, and missed only the stretch row of IM3. The following table gives the range
-of each figure over the five corners.
+the unit of section 2.18 and the bias as they now stand met every row of the
+specification at all five corners except power at ss, -40 C with bcs resistors
+(1.150 mW, where the tails carry 34.6 uA; the specification states power at typical
+only), and missed the stretch row of IM3 at ff with wcs resistors (-45.3 dBc). The
+following table gives the range of each figure over the five corners.
 
 ================================  ==========  ==========
 Figure                            least       greatest
 ================================  ==========  ==========
-function (dB)                     -0.328      0.282
-gain (dB)                         -0.396      0.158
-bandwidth (MHz)                   21.1        35.8
-IM3 (dBc)                         -44.5       -41.4
-input noise (nV/rtHz)             8.43        11.5
-power at 7/7 (mW)                 0.791       1.008
-common-mode phase margin (deg)    87.1        102.8
-G2 phase margin (deg)             69.7        72.2
-start-up (us)                     1.61        3.18
+function (dB)                     -0.314      0.247
+gain (dB)                         -0.346      0.193
+bandwidth (MHz)                   20.5        36.5
+IM3 (dBc)                         -49.3       -45.3
+input noise (nV/rtHz)             8.65        11.9
+power at 7/7 (mW)                 0.904       1.150
+common-mode phase margin (deg)    88.4        103.2
+G2 phase margin (deg)             70.2        73.9
+start-up (us)                     1.74        3.91
 ================================  ==========  ==========
-
-The specification states power at typical only. 1.008 mW is at ss, -40 C with bcs
-resistors, where the tail current is 29.5 uA.
 
 5. Model
 ========

@@ -264,7 +264,8 @@ signoff/crossings.toml`` of this revision unless it names another run.
        2.18).
      - ``tests/test_gain_bench.py`` in ``make tests``; clean-clone CI, which prints
        its CPU time
-     - CI_STATUS
+     - met, ``.ci/run`` on a clean clone: 138.3 CPU-minutes and 23.6 minutes on 8
+       cores, against 200 CPU-minutes and 30 minutes
    * - 18
      - IM3 at 7/1 and slow over 30 mismatch samples read -42.7 to -36.2 dBc, 6 samples
        above -40 dBc. The one G2 unit carried the signal current and G1's offset
@@ -275,7 +276,7 @@ signoff/crossings.toml`` of this revision unless it names another run.
        2.14).
      - project row ``im3_mismatch`` (30 samples at slow, every sample at most -40
        dBc); IM3 row at the crossings
-     - met, -48.1 to -42.9 dBc over the 30 samples; -45.5 to -49.4 dBc at the crossings
+     - met, -48.3 to -44.2 dBc over the 30 samples; -45.3 to -49.3 dBc at the crossings
    * - 19
      - The linear range ended just past the IM3 test level. No full scale was stated,
        and at 1/7 the output is limited by G1 whatever the input.
@@ -285,7 +286,7 @@ signoff/crossings.toml`` of this revision unless it names another run.
        with the tail current (section 2.14), but full scale times the 7/1 bandwidth
        is bounded by the tail current over the output capacitance (section 2.15).
      - project row ``full_scale`` (at least 280 mVpp at 7/1 and 1/1, every corner)
-     - missed, 244 mVpp at slow and 245 to 287 mVpp at the crossings; in signoff/pending
+     - missed, 244 mVpp at slow and 245 to 302 mVpp at the crossings; in signoff/pending
    * - 23
      - vocm = 0.78 V, inside the stated window, gave -1.08 dB at 7/1 at ff, 85 C,
        1.08 V, and the nominal 0.72 V was outside the window at ss with bcs
@@ -293,11 +294,11 @@ signoff/crossings.toml`` of this revision unless it names another run.
      - row fails inside the stated window
      - The window was measured by gain on the extracted core at all eight corners
        (Design notes, section 2.16). vocm is 0.69 V, and the datasheet states 0.67 to
-       0.71 V with the input common mode within 40 mV of vocm. The +-50 mV and
+       0.71 V with the input common mode within 35 mV of vocm. The +-50 mV and
        +-100 mV aimed at are not reached on a 1.08 V supply.
      - project row ``common_mode_window`` from ``bench/window.sp``, which sets vocm
        and the input common mode at each edge itself
-     - met, -0.47 to +0.25 dB at every corner
+     - met, -0.48 to +0.25 dB at every corner
    * - 24
      - Past full scale the gain expanded and the output ran rail to rail at 7/1 and
        1/1.
@@ -311,4 +312,4 @@ signoff/crossings.toml`` of this revision unless it names another run.
      - project rows ``overload_recovery`` (within 0.1 dB 1 us after a burst of 3 times
        the full-scale input at 7/1) and ``overload_swing_low``,
        ``overload_swing_high``
-     - met, outputs 0.186 V to vdd - 0.152 V, gain back within 0.005 dB
+     - met, outputs 0.259 V to vdd - 0.144 V, gain back within 0.004 dB

@@ -99,28 +99,25 @@ Other jobs are:
 | `make datasheet` | the datasheet's curves at tt and doc/*.png; needs python3-matplotlib and python3-numpy from the distribution |
 
 `.ci/run` runs the tests, then the three configurations one after another on every
-core. It was run twice on clean clones with an empty HOME on 8 cores, and ended with
-exit 0 both times. The first run (on the revision before the last script change)
-took 29.6 minutes of wall time and 195.5 CPU-minutes for the three sign-offs (170.0,
-0.7 and 24.8 for signoff/bobpga.toml, signoff/core.toml and signoff/crossings.toml);
-its total line for the whole script read 0.0 because `times` ran in a pipeline, and
-`make tests` with `make layout` took another 1.6 CPU-minutes on the same clone. The
-second run, of this revision, took 35.3 minutes and 234.6 CPU-minutes in all (201.8,
-0.9 and 30.0 for the three sign-offs). The same work thus costs 197 to 235
-CPU-minutes on this machine, and the 200 CPU-minute limit and the 30-minute aim are
-not held. Most of it goes to the operating points of the gain bench, about 560 Newton
-iterations of gmin stepping at each of its 49 code pairs (Design notes, section 2.11).
+core. On a clean clone of this revision with an empty HOME, on 8 cores, it ended with
+exit 0 after 23.6 minutes of wall time and 138.3 CPU-minutes in all: 108.1, 0.8 and
+27.3 CPU-minutes for signoff/bobpga.toml, signoff/core.toml and
+signoff/crossings.toml, the rest for `make tests` and `make layout`. On 2 cores the
+same work needs at least 69 minutes (its CPU time over two); that was not run. Two
+runs on earlier revisions took 197 and 235 CPU-minutes, most of it in the gain
+bench's operating points; the gain bench now starts each code pair from clamps
+predicted by four reference operating points (Design notes, section 2.18).
 
 ## 4. Files
 
 | Folder | Contents |
 |--------|----------|
 | netlist/ | one subcircuit a file: gm_unit, gm_array, cmfb, bias, core, bobpga |
-| bench/ | ngspice decks, one a row, the unit, bias and cmfb block benches, and the model bench (model.py, model_char.sp, model_gain.sv, model_sweep.sv) |
+| bench/ | ngspice decks, one a row, the unit, bias and cmfb block benches, the gain bench (gain.py with gain_ref.sp and gain.sp), the model bench (model.py, model_char.sp, model_gain.sv, model_sweep.sv) and the runs that both share (spicerun.py) |
 | model/ | bobpga.sv, the real-number model |
 | layout/ | klayout.db script of the core |
 | signoff/ | configurations (whole amplifier, drawn core, crossing corners), the locked limits and the list of open items |
 | crossings/ | the crossing corners, which signoff/crossings.toml includes too, and a configuration with every bench, for `make crossings` |
 | tools/ | junction geometry of the MOS lines, checked by `make tests` |
-| tests/ | stand-ins with known answers and their runner, the model's testbench, the model bench's cases, and the planted faults |
+| tests/ | stand-ins with known answers and their runner, the model's testbench, the gain and model benches' cases, and the planted faults |
 | doc/ | datasheet, design notes, design review, the datasheet's benches and plot script (doc/plots.py, which generates the PNGs) |
