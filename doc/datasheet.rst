@@ -160,20 +160,20 @@ extracted core, from ``make datasheet`` (``signoff sim doc/datasheet.toml BENCH
 =============================================  ========================  =========
 Parameter                                      Value                     Unit
 =============================================  ========================  =========
-supply current in shutdown (pd = 1, 7/7)       27.4 (27.0 to 28.0 over    nA
+supply current in shutdown (pd = 1, 7/7)       28.1 (27.8 to 28.6 over    nA
                                                30 mismatch samples)
-outputs in shutdown                            2.8, both pulled to vss   mV
-PSRR at 1 MHz, 7/1, 30 mismatch samples        71.1 median, 60.8 worst   dB
-CMRR at 1 MHz, 7/1, 30 mismatch samples        64.2 median, 52.5 worst   dB
-THD at 1 MHz, 200 mVpp out, 7/1                -45.0 nominal; -42.2      dB
-                                               median, -34.2 worst over
+outputs in shutdown                            3.2, both pulled to vss   mV
+PSRR at 1 MHz, 7/1, 30 mismatch samples        73.3 median, 61.2 worst   dB
+CMRR at 1 MHz, 7/1, 30 mismatch samples        64.9 median, 56.3 worst   dB
+THD at 1 MHz, 200 mVpp out, 7/1                -45.1 nominal; -42.7      dB
+                                               median, -35.5 worst over
                                                30 mismatch samples
 input noise density at 1 MHz, 7/1              10.4                      nV/rtHz
 =============================================  ========================  =========
 
 PSRR and CMRR are the differential gain over the gain from the supply, or from the
 input common mode, to the differential output. The nominal netlist is nearly
-symmetric, so they are given under mismatch (88.7 dB and 83.0 dB nominal). THD is
+symmetric, so they are given under mismatch (83.6 dB and 90.1 dB nominal). THD is
 almost all third harmonic in the nominal run, in line with IM3. Under mismatch the
 second harmonic of the unbalanced pairs adds to it.
 
@@ -265,7 +265,7 @@ b = 0      G2 off, so the output has no load. The idle     open loop, gm1/(gm2 +
            arrays' output conductance is near zero or      with a negative conductance the outputs
            negative, and the outputs run to the swing      run to the swing limits with the sign of
            limits and latch                                the input and latch
-pd = 1     bias and every unit off; supply current 27 nA,  both outputs at vout_pd (the characterised
+pd = 1     bias and every unit off; supply current 28 nA,  both outputs at vout_pd (the characterised
            outputs about 3 mV                              shutdown level)
 =========  ==============================================  ============================================
 

@@ -77,20 +77,28 @@ def figure(found, name, log):
 
 
 def describe(folder):
-    """Corner line of the deck and the kind of core netlist that the run simulated."""
+    """Corner line of the run and the kind of core netlist that it simulated. A deck's
+    run folder holds run.sp, whose first lines name the corner; a command bench's
+    holds the corner header that signoff gave it."""
     deck = folder / "run.sp"
+    header = folder / "header.spice"
     cells = folder / "cells.spice"
-    for path in (deck, cells):
+    source = deck if deck.is_file() or not header.is_file() else header
+    for path in (source, cells):
         if not path.is_file():
             raise PlotError(f"{path} is missing")
+    lines = source.read_text(errors="replace").splitlines()
     corner = None
-    for line in deck.read_text(errors="replace").splitlines()[:5]:
-        match = RUN_LINE.match(line)
-        if match:
-            corner = match.group(1)
-            break
+    if source is deck:
+        for line in lines[:5]:
+            match = RUN_LINE.match(line)
+            if match:
+                corner = match.group(1)
+                break
+    else:
+        corner = header_corner(lines)
     if corner is None:
-        raise PlotError(f"{deck} has no '* run at' line")
+        raise PlotError(f"{source} names no corner")
     text = cells.read_text(errors="replace")
     if "* core, extracted by Magic" in text:
         core = "core extracted by Magic"
@@ -99,6 +107,21 @@ def describe(folder):
     else:
         raise PlotError(f"{cells} holds no core")
     return corner, core
+
+
+def header_corner(lines):
+    """'ss, 1.08 V, -40 C, res wcs, ...' from the .lib, .temp and vdd lines of a header."""
+    libs = dict(re.findall(r"^\.lib \S*corner(MOSlv|RES|CAP|HBT)\.lib (\S+)", "\n".join(lines), re.M))
+    temp = [line.split()[1] for line in lines if line.startswith(".temp ")]
+    vdd = [line.split("=")[1] for line in lines if line.startswith(".param vdd=")]
+    if "MOSlv" not in libs or len(temp) != 1 or len(vdd) != 1:
+        return None
+    words = [libs["MOSlv"].split("_")[-1], f"{vdd[0]} V", f"{temp[0]} C"]
+    for kind in ("RES", "CAP", "HBT"):
+        corner = libs.get(kind, "").split("_")[-1]
+        if corner and corner != "typ":
+            words.append(f"{kind.lower()} {corner}")
+    return ", ".join(words)
 
 
 def caption(config, bench, folder, corner=CORNER):
@@ -194,7 +217,9 @@ def main_values():
 
 
 def stale_inputs():
-    """Inputs of the main gain run that have changed since, from its report.json."""
+    """Inputs of the main gain run that have changed since, from its report.json. The
+    report lists the decks of signoff's benches, not the files of a command bench
+    (bench/gain.py, gain_ref.sp, gain.sp), so those are not checked."""
     report = MAIN_RUN / "report.json"
     if not report.is_file():
         raise PlotError(f"{report} is missing")
@@ -218,7 +243,7 @@ def gain_error():
     cores = set()
     for corner in MAIN_CORNERS:
         folder = MAIN_RUN / "spec" / "gain" / corner
-        log = folder / "run.log"
+        log = folder / "command.log"    # the gain bench is a command bench
         found = figures(log)
         worst = figure(found, "gain_error_db", log)
 
@@ -253,7 +278,7 @@ def gain_error():
     axis.axhline(0, color="0.5", lw=0.6)
     axis.grid(True, axis="y", lw=0.3, alpha=0.5)
     axis.legend(fontsize=8, loc="best")
-    axis.set_title("Gain error at 100 kHz, 49 code pairs", fontsize=10)
+    axis.set_title("Gain error, 49 code pairs", fontsize=10)
     core = cores.pop()
     save(fig, "gain_error.png",
          f"{MAIN_CONFIG}, main sign-off run in {MAIN_RUN.relative_to(ROOT)}, bench gain, "
