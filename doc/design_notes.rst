@@ -690,8 +690,9 @@ of the specification.
 - The gain operating points were the cost of CI, about 560 Newton iterations of gmin
   stepping at each of the 49 code pairs of every gain run (section 2.11), and two
   clean-clone runs of ``.ci/run`` took 197 and 235 CPU-minutes. The gain bench now
-  starts each pair from clamps (section 2.18), and ``.ci/run`` on a clean clone of
-  this revision took 138.3 CPU-minutes and 23.6 minutes on 8 cores (README).
+  starts each pair from clamps (section 2.18), and two clean-clone runs of ``.ci/run``
+  on this circuit took 138.3 and 144.5 CPU-minutes, 23.6 and 25.6 minutes on 8 cores
+  (README).
 - The stack margins at ff 85 C and 1.08 V and at ff with wcs resistors are 0.000 to
   0.012 V at the 50 mV peak (section 2.14), with no room left to spare, so the
   window at 85 C and 1.08 V ends 20 mV above vocm (section 2.16).
@@ -809,6 +810,11 @@ shorted cascodes           gain (dB)                   0.618     -0.369    0.821
 shorted cascodes           output conductance (%)      7.61      5.39      9.67
 start-up device off        startup (us)                1000      1000      2.35
 =========================  ==========================  ========  ========  ========
+
+On the unit of section 2.18, the clean-clone run of ``.ci/run`` read 0.511, -0.311
+and 0.697 dB of gain, 7.17, 5.03 and 9.42 % of output conductance, and 1000, 1000 and
+2.28 us of start-up under the same faults at tt, slow and fast, so each is still
+caught.
 
 At slow the shorted cascodes lower the gain at odd a by less than the row allows,
 because the slow pair's own output conductance is lower. At fast, 85 C, the bias

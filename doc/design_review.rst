@@ -264,8 +264,8 @@ signoff/crossings.toml`` of this revision unless it names another run.
        2.18).
      - ``tests/test_gain_bench.py`` in ``make tests``; clean-clone CI, which prints
        its CPU time
-     - met, ``.ci/run`` on a clean clone: 138.3 CPU-minutes and 23.6 minutes on 8
-       cores, against 200 CPU-minutes and 30 minutes
+     - met, ``.ci/run`` on two clean clones: 138.3 and 144.5 CPU-minutes, 23.6 and
+       25.6 minutes on 8 cores, against 200 CPU-minutes and 30 minutes
    * - 18
      - IM3 at 7/1 and slow over 30 mismatch samples read -42.7 to -36.2 dBc, 6 samples
        above -40 dBc. The one G2 unit carried the signal current and G1's offset

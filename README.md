@@ -99,14 +99,16 @@ Other jobs are:
 | `make datasheet` | the datasheet's curves at tt and doc/*.png; needs python3-matplotlib and python3-numpy from the distribution |
 
 `.ci/run` runs the tests, then the three configurations one after another on every
-core. On a clean clone of this revision with an empty HOME, on 8 cores, it ended with
-exit 0 after 23.6 minutes of wall time and 138.3 CPU-minutes in all: 108.1, 0.8 and
-27.3 CPU-minutes for signoff/bobpga.toml, signoff/core.toml and
-signoff/crossings.toml, the rest for `make tests` and `make layout`. On 2 cores the
-same work needs at least 69 minutes (its CPU time over two); that was not run. Two
-runs on earlier revisions took 197 and 235 CPU-minutes, most of it in the gain
-bench's operating points; the gain bench now starts each code pair from clamps
-predicted by four reference operating points (Design notes, section 2.18).
+core. It was run twice on clean clones of this circuit with an empty HOME, on 8
+cores, the second time on this revision, and ended with exit 0 and the same figures
+both times. The first run took 23.6 minutes of wall time and 138.3 CPU-minutes in
+all, the second 25.6 minutes and 144.5 CPU-minutes (114.1, 1.1 and 26.9 CPU-minutes
+for signoff/bobpga.toml, signoff/core.toml and signoff/crossings.toml, the rest for
+`make tests` and `make layout`). On 2 cores the same work needs at least 73 minutes
+(its CPU time over two); that was not run. Two runs on earlier revisions took 197 and
+235 CPU-minutes, most of it in the gain bench's operating points; the gain bench now
+starts each code pair from clamps predicted by four reference operating points
+(Design notes, section 2.18).
 
 ## 4. Files
 
