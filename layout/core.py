@@ -22,112 +22,62 @@ import sg13g2_pycell_lib  # registers SG13_dev
 OUTPUT = "build/layout/core.gds"
 
 # ------------------------------------------------------------------------------
-# Device sizes (um)
+# Devices, from the block netlists
 # ------------------------------------------------------------------------------
-#   name     kind    w       l      ng
-UNIT_DEVICES = {
-    "MEN":  ("nmos", 2.0,   0.13,  1),
-    "MEP":  ("pmos", 4.0,   0.13,  1),
-    "MEN2": ("nmos", 0.5,   0.13,  1),
-    "MEP2": ("pmos", 1.0,   0.13,  1),
-    "MT1":  ("nmos", 18.0,  1.0,   4),
-    "MT2":  ("nmos", 18.0,  1.0,   4),
-    "RD":   ("rppd", 2.0,   16.0,  1),
-    "M1":   ("nmos", 6.0,   0.13,  2),
-    "M2":   ("nmos", 6.0,   0.13,  2),
-    "M3":   ("nmos", 16.0,  1.0,   4),
-    "M4":   ("nmos", 16.0,  1.0,   4),
-    "M9":   ("pmos", 6.0,   2.0,   2),
-    "M10":  ("pmos", 6.0,   2.0,   2),
-    "M5":   ("pmos", 22.0,  2.0,   4),
-    "M6":   ("pmos", 22.0,  2.0,   4),
-    "M7":   ("pmos", 2.0,   3.0,   1),
-    "M8":   ("pmos", 2.0,   3.0,   1),
-    "MX1":  ("nmos", 0.18,  1.0,   1),
-    "MX2":  ("nmos", 0.18,  1.0,   1),
-    "MXT":  ("nmos", 0.41,  3.0,   1),
-    "S9":   ("pmos", 6.0,   0.13,  2),
-    "S10":  ("nmos", 2.0,   0.13,  1),
-    "S11":  ("nmos", 1.0,   0.13,  1),
-    "S12":  ("pmos", 6.0,   0.13,  2),
-    "S13":  ("nmos", 2.0,   0.13,  1),
-    "S14":  ("nmos", 1.0,   0.13,  1),
-    "S17":  ("pmos", 0.5,   0.13,  1),
-    "S18":  ("pmos", 0.5,   0.13,  1),
-    "S1":   ("nmos", 1.0,   0.5,   1),
-    "S2":   ("nmos", 1.0,   0.5,   1),
-    "S3":   ("nmos", 1.0,   0.5,   1),
-    "S4":   ("pmos", 1.0,   0.5,   1),
-    "S5":   ("pmos", 1.0,   0.5,   1),
-    "S6":   ("nmos", 1.0,   0.5,   1),
-    "S7":   ("pmos", 1.0,   0.5,   1),
-    "S8":   ("pmos", 1.0,   0.5,   1),
-    "CT":   ("cmim", 7.0,   7.0,   1),
-    "CL":   ("cmim", 12.8,  12.8,  1),
-}
+# Each device comes as (kind, w, l, fingers) with its nets: drain, gate and source
+# of a MOS, the two ends of a resistor, top and bottom plate of a cap.
+MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
-# Long poly resistors are drawn as equal straight segments in series.
-#   name     kind    w       l      ng or segments
-CMFB_DEVICES = {
-    "MPI":  ("pmos", 0.5,   0.13,  1),
-    "MNI":  ("nmos", 0.3,   0.13,  1),
-    "MNP":  ("nmos", 1.0,   0.5,   1),
-    "MND":  ("nmos", 0.3,   0.13,  1),
-    "MT1":  ("nmos", 0.32,  1.0,   1),
-    "MT2":  ("nmos", 0.32,  1.0,   1),
-    "MT3":  ("nmos", 0.32,  1.0,   1),
-    "MT4":  ("nmos", 0.32,  1.0,   1),
-    "M1":   ("nmos", 2.0,   1.0,   1),
-    "M2":   ("nmos", 2.0,   1.0,   1),
-    "M3":   ("nmos", 2.0,   1.0,   1),
-    "M4":   ("nmos", 2.0,   1.0,   1),
-    "RA":   ("rppd", 0.5,   250.0, 10),
-    "RB":   ("rppd", 0.5,   250.0, 10),
-    "MP1":  ("pmos", 24.0,  2.0,   4),
-    "MP2":  ("pmos", 24.0,  2.0,   4),
-    "RZ":   ("rppd", 0.5,   70.0,  4),
-    "MF":   ("nmos", 16.0,  0.5,   8),
-    "MS":   ("nmos", 10.24, 1.0,   4),
-    "MPC":  ("pmos", 0.5,   0.13,  1),
-    "MPV":  ("pmos", 1.0,   0.13,  1),
-}
-CAP_SIDE = 50.0
 
-# ------------------------------------------------------------------------------
-# Connections (drain, gate, source; resistor ends; cap top and bottom plates)
-# ------------------------------------------------------------------------------
-UNIT_NETS = {
-    "MEN": "enb en vss",    "MEP": "enb en vdd",
-    "MEN2": "enbb enb vss", "MEP2": "enbb enb vdd",
-    "MT1": "sp tg vss",     "MT2": "sn tg vss",     "RD": "sp sn",
-    "M1":  "dn gp sp",      "M2":  "dp gn sn",
-    "M3":  "outn vcas dn",  "M4":  "outp vcas dp",
-    "M9":  "dp lg vdd",     "M10": "dn lg vdd",
-    "M5":  "outp lg vdd",   "M6":  "outn lg vdd",
-    "M7":  "outp cg vdd",   "M8":  "outn cg vdd",
-    "MX1": "outp outn sx",  "MX2": "outn outp sx",  "MXT": "sx tg vss",
-    "S9":  "gp enb inp",    "S10": "gp en inp",     "S11": "gp enb vss",
-    "S12": "gn enb inn",    "S13": "gn en inn",     "S14": "gn enb vss",
-    "S17": "sp en vdd",     "S18": "sx en vdd",
-    "S1":  "tg enbb vbn",   "S2":  "tg enb vss",
-    "S3":  "lg en vbp",     "S4":  "lg enb vbp",    "S5":  "lg en vdd",
-    "S6":  "cg en vcp",     "S7":  "cg enb vcp",    "S8":  "cg en vdd",
-    "CT":  "tg enbb",       "CL":  "lg enb",
-}
+def read_subckt(path, rename=None):
+    rename = rename or {}
+    devices, nets = {}, {}
+    inside = False
+    for line in open(path):
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = True
+            continue
+        if words[0].lower() == ".ends":
+            break
+        if not inside or not words[0].upper().startswith("X"):
+            continue
+        name = words[0][1:].upper()
+        params = dict(word.split("=") for word in words[1:] if "=" in word)
+        plain = [word for word in words[1:] if "=" not in word]
+        model = plain[-1]
+        terminals = [rename.get(net, net) for net in plain[:-1]]
+
+        def size(key):
+            return float(params[key].rstrip("u"))
+
+        if model in MOS_MODELS:
+            devices[name] = (MOS_MODELS[model], size("w"), size("l"), int(params.get("ng", 1)))
+            nets[name] = " ".join(terminals[:3])
+        elif model in ("rppd", "cap_cmim"):
+            devices[name] = ("rppd" if model == "rppd" else "cmim", size("w"), size("l"), 1)
+            nets[name] = " ".join(terminals[:2])
+        else:
+            raise SystemExit(f"{path}: {name} is a {model}, which this script does not draw")
+    if not devices:
+        raise SystemExit(f"{path}: no devices read")
+    return devices, nets
+
+
+UNIT_DEVICES, UNIT_NETS = read_subckt("netlist/gm_unit.sp")
 
 # The cmfb output is the core's cmo pin, apart from the injector line vcp.
-CMFB_NETS = {
-    "MPI": "pdb pd vdd",    "MNI": "pdb pd vss",
-    "MNP": "vbnl pdb vbn",  "MND": "vbnl pd vss",
-    "MT1": "sa1 vbnl vss",  "MT2": "sa2 vbnl vss",
-    "MT3": "sb1 vbnl vss",  "MT4": "sb2 vbnl vss",
-    "M1":  "mir outp sa1",  "M2":  "ctl vocm sa2",
-    "M3":  "mir outn sb1",  "M4":  "ctl vocm sb2",
-    "RA":  "sa1 sa2",       "RB":  "sb1 sb2",       "RZ":  "ctl lag",
-    "MP1": "mir mir vdd",   "MP2": "ctl mir vdd",
-    "MF":  "vdd ctl cmo",   "MS":  "cmo vbnl vss",
-    "MPC": "ctl pdb vdd",   "MPV": "cmo pdb vdd",
-}
+CMFB_DEVICES, CMFB_NETS = read_subckt("netlist/cmfb.sp", {"vcp": "cmo"})
+
+# Long poly resistors are drawn as equal straight segments in series, and the lag
+# cap beside the block.
+SEGMENTS = {"RA": 10, "RB": 10, "RZ": 4}
+for name, count in SEGMENTS.items():
+    CMFB_DEVICES[name] = CMFB_DEVICES[name][:3] + (count,)
+CAP_SIDE = CMFB_DEVICES.pop("CC")[1]
+CMFB_NETS.pop("CC")
 
 # ------------------------------------------------------------------------------
 # Floor plan
@@ -155,16 +105,33 @@ CMFB_ROWS = [
 ]
 CMFB_PORTS = "vss outp outn vocm vbn pd cmo vdd"
 
-# Units from left to right: D dummy, A a G1 unit, B a G2 unit, digit its code bit
-# weight. Each G1 group shares its centroid with the G2 group of the same weight.
-ARRAY = "D B4 A4 A2 B2 A4 B4 A1 B1 B4 A4 B2 A2 A4 B4 D"
+# Channels whose rail tracks rise to the straps on TopMetal1: those above the tails
+# and above the loads and bleeders, which carry nearly all of a unit's current.
+UNIT_STRAPS = {"vss": ["MT1"], "vdd": ["M5", "M10"]}
 
-# Buses below the array, and buses that cross it from the lower end of the unit
-# lane they serve, so that the output lanes are no longer than the unit needs.
-# Each G2 input bus runs beside the output that bobpga joins it to, and a dot is
-# an empty place, which keeps the two output nodes apart.
-BUSES_BELOW = "vss vdd vbn vcp vcas vbp a0 a1 a2 b0 b1 b2 cmo vocm pd"
-BUSES_ACROSS = {"outp": "fbn outp . . . . . . . . . . . . . . outn fbp", "inp": "inn . . . inp"}
+# Units as placed, the upper row first: D dummy, A a G1 unit, B a G2 unit, digit its
+# code bit weight. The upper row is drawn mirrored, so both rows turn their loads to
+# the bus channel between them. Every G1 group shares its centroid with the G2 group
+# of the same weight in both directions, except the two code-1 units, which take the
+# centre column.
+ARRAY = [
+    "D A4 B4 A2 A1 B2 B4 A4 D",
+    "D B4 A4 B2 B1 A2 A4 B4 D",
+]
+
+# Metal4 buses in the channel, from the lower row up. Outputs sit in the middle, so
+# that the output lanes of both rows are equally short, and each G2 input bus runs
+# beside the output that bobpga joins it to. A dot is an empty place. The upper row
+# is set two lane pitches to the right, so that no lane of one row meets a lane of
+# the other in the channel, except vcas above vbn.
+UPPER_SHIFT = 1.2
+
+# The G1 inputs stay out of the channel, where their lanes would run beside the
+# outputs. Each row has its own input buses across its units at the upper end of the
+# input lanes, and the two rows' buses are joined left of the array.
+INPUT_ACROSS = {"inp": 0, "inn": -1}    # in bus pitches below that end
+INPUT_LINKS = {"inp": 1.6, "inn": 2.2}   # left of the array
+CHANNEL = "vss . . . vdd . . . vbn . vcas a0 a1 a2 . . . fbn outp . . . . . . outn fbp . . . b0 b1 b2 vbp vcp cmo vocm pd"
 CORE_PORTS = "outp outn inp inn fbp fbn vocm a0 a1 a2 b0 b1 b2 vbn vbp vcas cmo vcp pd vdd vss"
 
 # ------------------------------------------------------------------------------
@@ -176,10 +143,14 @@ TRACK_WIDTH = 0.2
 LANE_PITCH = 0.6        # Metal3 lanes
 LANE_WIDTH = 0.2
 STUB_WIDTH = 0.16       # Metal1, as the kit's finger strips
-BUS_PITCH = 1.2         # Metal4 buses
-ACROSS_PITCH = 0.6
+BUS_PITCH = 0.6         # Metal4 buses
 BUS_WIDTH = 0.2
-RAIL_WIDTH = 0.6
+RAIL_WIDTH = 0.6        # the cmfb's own rails
+CHANNEL_MARGIN = 1.5    # between the rows' edges and the first and last bus
+STRAP_WIDTH = 4.0       # TopMetal1, two rows of TopVia2 where a strap meets its spine
+SPINE_WIDTH = 6.0       # TopMetal2
+SPINE_GAP = 3.0
+STACKS_PER_TRACK = 8    # Metal2 to TopMetal1 under a strap
 SEGMENT_PITCH = 1.6     # resistor segments
 OUTPUT_NETS = ["outp", "outn", "inp", "inn"]  # a G2 unit's inputs are joined to the outputs
 
@@ -191,12 +162,16 @@ LAYERS = {
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
     "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),
     "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
-    "metal4_pin": (50, 2),
+    "topvia2": (133, 0), "topmetal2": (134, 0),
+    "metal4_pin": (50, 2), "topmetal2_pin": (134, 2),
 }
-METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
-VIAS = ["via1", "via2", "via3", "via4", "topvia1"]
-VIA_SIZE = {"via1": 0.19, "via2": 0.19, "via3": 0.19, "via4": 0.19, "topvia1": 0.42}
-VIA_ENCLOSURE = {"via1": 0.05, "via2": 0.05, "via3": 0.05, "via4": 0.05, "topvia1": 0.42}
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2"]
+VIAS = ["via1", "via2", "via3", "via4", "topvia1", "topvia2"]
+VIA_SIZE = {"via1": 0.19, "via2": 0.19, "via3": 0.19, "via4": 0.19, "topvia1": 0.42,
+            "topvia2": 0.9}
+VIA_SPACE = {"via4": 0.22, "topvia1": 0.42, "topvia2": 1.06}
+VIA_ENCLOSURE = {"via1": 0.05, "via2": 0.05, "via3": 0.05, "via4": 0.05, "topvia1": 0.42,
+                 "topvia2": 0.5}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -492,10 +467,11 @@ def lane_places(rows_stubs, width, ports, blocked):
     return lanes, spans
 
 
-def draw_block(cell, rows, devices, nets, width, ports, dummy=False):
+def draw_block(cell, rows, devices, nets, width, ports, dummy=False, straps=None):
     """Rows of devices, each with a channel of Metal2 tracks above it, joined by
-    Metal3 lanes. Returns the port lanes and the channels. A dummy keeps the
-    tracks of the real block, so its devices sit at the same places."""
+    Metal3 lanes. Returns the port lanes, the channels and the heights of the rail
+    tracks that rise to TopMetal1 straps. A dummy keeps the tracks of the real block,
+    so its devices sit at the same places."""
     # The rows are drawn once in a scratch cell to learn where the stubs fall, as
     # the lanes, and through them the tracks, depend on it.
     scratch = layout.create_cell("scratch")
@@ -549,105 +525,232 @@ def draw_block(cell, rows, devices, nets, width, ports, dummy=False):
         box(cell, "metal3", lane_x - LANE_WIDTH / 2, min(ys) - 0.25, lane_x + LANE_WIDTH / 2, max(ys) + 0.25)
         if net in ports.split():
             port_lanes[net] = (lane_x, min(ys), max(ys))
-    return port_lanes, channels
+
+    # via stacks from the rail tracks up to the straps, on free lane slots
+    strap_places = []
+    for row, (tracks, stubs) in zip(rows, channels):
+        for net, owners in (straps or {}).items():
+            if not set(owners) & set(row.split()):
+                continue
+            taken = {round((x - 0.6) / LANE_PITCH) for x in lanes.values()}
+            taken |= {round((lanes[net] - 0.6) / LANE_PITCH) + step
+                      for net in OUTPUT_NETS if net in lanes for step in (-1, 1)}
+            xs = [stub_x for stub_net, stub_x, _ in stubs if stub_net == net]
+            free = [0.6 + slot * LANE_PITCH for slot in range(int((width - 0.6) / LANE_PITCH))
+                    if slot not in taken]
+            free = [x for x in free if min(xs) <= x <= max(xs)
+                    and all(abs(x - stub_x) > 0.45 for stub_x, _ in
+                            [(s[1], s[2]) for s in stubs])]
+            spaced = []
+            for x in free:
+                if not spaced or x - spaced[-1] > 2 * LANE_PITCH - 0.01:
+                    spaced.append(x)
+            step = max(1, len(spaced) // STACKS_PER_TRACK)
+            chosen = spaced[step // 2::step][:STACKS_PER_TRACK]
+            if len(chosen) < 2:
+                raise SystemExit(f"{cell.name}: room for {len(chosen)} rail stacks on {net}")
+            for x in chosen:
+                via(cell, x, tracks[net], "metal2", "topmetal1")
+            strap_places.append((net, tracks[net]))
+    return port_lanes, channels, strap_places
 
 
 # ------------------------------------------------------------------------------
 # Cells
 # ------------------------------------------------------------------------------
 
-def draw_lag_cap(cell, channels, x, y):
-    """MIM cap with its top plate on lag and its bottom plate left to the caller."""
+def draw_lag_cap(cell, channels, stack_x, y):
+    """MIM cap above the block, its top plate on lag through a stack right of the
+    lanes and its bottom plate left to the caller. Returns the cap's left edge."""
+    x = stack_x + 2.0 - CAP_SIDE
     device_cell = pcell("cmim", {"w": um(CAP_SIDE), "l": um(CAP_SIDE)})
     cell.insert(db.DCellInstArray(device_cell.cell_index(), db.DTrans(x, y)))
     for tracks, stubs in channels:
         if "lag" in tracks:
             lag_y = tracks["lag"]
             start = max(stub_x for net, stub_x, _ in stubs if net == "lag")
-    box(cell, "metal2", start, lag_y - TRACK_WIDTH / 2, x - 3.0, lag_y + TRACK_WIDTH / 2)
-    via(cell, x - 3.0, lag_y, "metal2", "topmetal1")
-    box(cell, "topmetal1", x - 4.0, lag_y - 1.0, x + 1.0, lag_y + 1.0)
-    box(cell, "topmetal1", x + 0.39, lag_y - 1.0, x + 1.0, y + 1.0)
+    box(cell, "metal2", start, lag_y - TRACK_WIDTH / 2, stack_x, lag_y + TRACK_WIDTH / 2)
+    via(cell, stack_x, lag_y, "metal2", "topmetal1")
+    box(cell, "topmetal1", stack_x - 1.0, lag_y - 1.0, stack_x + 1.0, y + 1.0)
+    return x
 
 
-def bus_places(unit_lanes):
-    places = {net: -(index + 1) * BUS_PITCH for index, net in enumerate(BUSES_BELOW.split())}
-    for lane, buses in BUSES_ACROSS.items():
-        _, bottom, _ = unit_lanes[lane]
-        for index, net in enumerate(buses.split()):
-            places[net] = bottom + index * ACROSS_PITCH
-    places.pop(".")
-    return places
+def via_array(cell, left, bottom, right, top, cut, lower, upper):
+    """As many cuts as fit in a box, with the box drawn on both metals."""
+    size, space = VIA_SIZE[cut], VIA_SPACE[cut]
+    inset = VIA_ENCLOSURE[cut]
+    columns = int((right - left - 2 * inset + space) / (size + space))
+    rows = int((top - bottom - 2 * inset + space) / (size + space))
+    if cut == "via4":
+        columns, rows = min(columns, 3), min(rows, 3)
+    if columns < 1 or rows < 1:
+        raise SystemExit(f"no room for {cut} in {right - left:.2f} x {top - bottom:.2f} um")
+    x0 = (left + right - columns * size - (columns - 1) * space) / 2
+    y0 = (bottom + top - rows * size - (rows - 1) * space) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x, y = x0 + column * (size + space), y0 + row * (size + space)
+            box(cell, cut, x, y, x + size, y + size)
+    box(cell, lower, left, bottom, right, top)
+    box(cell, upper, left, bottom, right, top)
 
 
-def unit_pins(name):
-    """The bus of each port lane of one slot of the array."""
+def unit_pins(name, row):
+    """The bus of each port lane of one slot of the array. The rails reach the
+    straps through their own stacks."""
     if name == "D":
-        return {"vss": "vss", "vdd": "vdd"}
+        return {}
     array, weight = name
-    pins = {net: net for net in UNIT_PORTS.split()}
+    pins = {net: net for net in UNIT_PORTS.split() if net not in ("vss", "vdd")}
     pins["en"] = ("a" if array == "A" else "b") + {"1": "0", "2": "1", "4": "2"}[weight]
     if array == "B":
         pins["inp"], pins["inn"] = "fbp", "fbn"
+    else:
+        pins["inp"], pins["inn"] = f"inp {row}", f"inn {row}"
     return pins
 
 
 def main():
     unit_width = block_width(UNIT_ROWS, UNIT_DEVICES)
     cmfb_width = block_width(CMFB_ROWS, CMFB_DEVICES)
-    slots = ARRAY.split()
 
     # cells
     unit = layout.create_cell("gm_unit")
-    unit_lanes, _ = draw_block(unit, UNIT_ROWS, UNIT_DEVICES, UNIT_NETS, unit_width, UNIT_PORTS)
+    unit_lanes, _, straps = draw_block(unit, UNIT_ROWS, UNIT_DEVICES, UNIT_NETS, unit_width,
+                                       UNIT_PORTS, straps=UNIT_STRAPS)
     dummy = layout.create_cell("gm_dummy")
-    dummy_lanes, _ = draw_block(dummy, UNIT_ROWS, UNIT_DEVICES, UNIT_NETS, unit_width,
-                                "vss vdd", dummy=True)
-    places = bus_places(unit_lanes)
+    _, _, dummy_straps = draw_block(dummy, UNIT_ROWS, UNIT_DEVICES, UNIT_NETS, unit_width,
+                                    "vss vdd", dummy=True, straps=UNIT_STRAPS)
+    if dummy_straps != straps:
+        raise SystemExit("the dummy's straps differ from the unit's")
     cmfb = layout.create_cell("cmfb")
     cmfb_pins = {net: net for net in CMFB_PORTS.split()}
-    cmfb_lanes, cmfb_channels = draw_block(cmfb, CMFB_ROWS, CMFB_DEVICES, CMFB_NETS, cmfb_width,
-                                           CMFB_PORTS)
-    cap_x = cmfb_width + 4.0
-    draw_lag_cap(cmfb, cmfb_channels, cap_x, 0.6)
+    cmfb_lanes, cmfb_channels, _ = draw_block(cmfb, CMFB_ROWS, CMFB_DEVICES, CMFB_NETS,
+                                              cmfb_width, CMFB_PORTS)
+    stack_x = cmfb_width + 1.0
+    cap_y = cmfb.dbbox().top + 3.0
+    draw_lag_cap(cmfb, cmfb_channels, stack_x, cap_y)
 
-    # array and cmfb
+    # rows and the bus channel between them
+    unit_box = unit.dbbox()
+    lower_top = unit_box.top
+    buses = CHANNEL.split()
+    places = {net: lower_top + CHANNEL_MARGIN + index * BUS_PITCH
+              for index, net in enumerate(buses) if net != "."}
+    if set(places) | set(INPUT_ACROSS) != set(CORE_PORTS.split()):
+        raise SystemExit(f"buses {sorted(places)} differ from the core ports")
+    channel_top = lower_top + 2 * CHANNEL_MARGIN + (len(buses) - 1) * BUS_PITCH
+    upper_base = channel_top + lower_top
+
+    # array
     core = layout.create_cell("core")
     taps = []
-    for slot, name in enumerate(slots):
-        x = slot * unit_width
-        cell = dummy if name == "D" else unit
-        core.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, 0)))
-        taps.append((x, dummy_lanes if name == "D" else unit_lanes, unit_pins(name)))
-    cmfb_x = len(slots) * unit_width + 4.0
-    core.insert(db.DCellInstArray(cmfb.cell_index(), db.DTrans(cmfb_x, 0)))
-    taps.append((cmfb_x, cmfb_lanes, cmfb_pins))
+    strap_ys = []
+    for row, names in enumerate(ARRAY):
+        upper = row == 0
+        for slot, name in enumerate(names.split()):
+            x = slot * unit_width + (UPPER_SHIFT if upper else 0.0)
+            cell = dummy if name == "D" else unit
+            trans = db.DTrans(db.DTrans.M0, x, upper_base) if upper else db.DTrans(x, 0)
+            core.insert(db.DCellInstArray(cell.cell_index(), trans))
+            lanes = {net: (lane_x, upper_base - top, upper_base - bottom) if upper
+                     else (lane_x, bottom, top) for net, (lane_x, bottom, top) in unit_lanes.items()}
+            taps.append((x, lanes, unit_pins(name, row)))
+        for net, offset in INPUT_ACROSS.items():
+            y = unit_lanes[net][2] + offset * BUS_PITCH
+            places[f"{net} {row}"] = upper_base - y if upper else y
+        strap_ys += [(net, upper_base - y if upper else y) for net, y in straps]
+    array_left = unit_box.left
+    array_right = (len(ARRAY[0].split()) - 1) * unit_width + unit_box.right + UPPER_SHIFT
 
-    # cap bottom plate from the vdd bus, past the end of the vss bus
-    plate_x = cmfb_x + cap_x + CAP_SIDE / 2
-    box(core, "metal4", plate_x - 2.0, places["vdd"] - RAIL_WIDTH / 2, plate_x + 2.0, 2.0)
-    for column in range(4):
-        via(core, plate_x - 1.5 + column, 1.2, "metal4", "metal5")
+    # rails: TopMetal1 straps over the rows, TopMetal2 spines at both ends, vdd inside,
+    # each spine with a pin so that the supply is fed from both ends
+    spines = {}
+    for side, edge, sign in (("left", array_left, -1), ("right", array_right, 1)):
+        for order, net in enumerate(("vdd", "vss")):
+            near = edge + sign * (SPINE_GAP + order * (SPINE_WIDTH + SPINE_GAP))
+            far = near + sign * SPINE_WIDTH
+            spines[side, net] = (min(near, far), max(near, far))
+    for net, y in strap_ys:
+        left, right = spines["left", net][0], spines["right", net][1]
+        box(core, "topmetal1", left, y - STRAP_WIDTH / 2, right, y + STRAP_WIDTH / 2)
+        for side in ("left", "right"):
+            spine_left, spine_right = spines[side, net]
+            via_array(core, spine_left, y - STRAP_WIDTH / 2, spine_right, y + STRAP_WIDTH / 2,
+                      "topvia2", "topmetal1", "topmetal2")
+    for (side, net), (left, right) in spines.items():
+        ys = [y for strap_net, y in strap_ys if strap_net == net]
+        box(core, "topmetal2", left, min(ys) - STRAP_WIDTH / 2, right, max(ys) + STRAP_WIDTH / 2)
+        middle = (min(ys) + max(ys)) / 2
+        box(core, "topmetal2_pin", left, middle - 1.0, right, middle + 1.0)
+        core.shapes(layer["topmetal2_pin"]).insert(db.DText(net, db.DTrans((left + right) / 2, middle)))
+
+    # cmfb beside the right spines, centred on the channel but with the vdd bus clear
+    # of the lag cap's stack, and its rails from the spines
+    cmfb_box = cmfb.dbbox()
+    cmfb_x = spines["right", "vss"][1] + 4.0 - cmfb_box.left
+    lag_y = [tracks["lag"] for tracks, _ in cmfb_channels if "lag" in tracks][0]
+    centred = (lower_top + channel_top) / 2 - (cap_y - 3.0 + cmfb_box.bottom) / 2
+    cmfb_y = min((centred + step * 0.5 for step in range(-10, 11)
+                  if abs(centred + step * 0.5 + lag_y - places["vdd"]) > 1.5),
+                 key=lambda y: abs(y - centred))
+    core.insert(db.DCellInstArray(cmfb.cell_index(), db.DTrans(cmfb_x, cmfb_y)))
+    taps.append((cmfb_x, {net: (lane_x, cmfb_y + bottom, cmfb_y + top)
+                          for net, (lane_x, bottom, top) in cmfb_lanes.items()}, cmfb_pins))
+    starts = {}
+    for net in ("vss", "vdd"):
+        left, right = spines["right", net]
+        y = places[net]
+        via_array(core, left + 1.0, y - 1.0, right - 1.0, y + 1.0, "via4", "metal4", "metal5")
+        via_array(core, left + 1.0, y - 1.0, right - 1.0, y + 1.0, "topvia1", "metal5", "topmetal1")
+        via_array(core, left, y - 1.0, right, y + 1.0, "topvia2", "topmetal1", "topmetal2")
+        starts[net] = left + 1.0
+
+    # lag cap bottom plate from the vdd bus
+    plate_x = cmfb_x + stack_x + 1.5
+    box(core, "metal4", plate_x - 0.5, places["vdd"] - RAIL_WIDTH / 2, plate_x + 0.5,
+        cmfb_y + cap_y + 4.0)
+    for row in range(4):
+        via(core, plate_x, cmfb_y + cap_y + 0.6 + row, "metal4", "metal5")
 
     # buses, each from its first via, where the pin is, to its last
-    starts = {}
-    ends = {"vdd": plate_x + 2.0}
+    ends = {"vdd": plate_x + 0.5}
+    extensions = []
     for instance_x, lanes, pins in taps:
         for net, (lane_x, bottom, top) in lanes.items():
+            if net not in pins:
+                continue
             x, y = instance_x + lane_x, places[pins[net]]
             via(core, x, y, "metal3", "metal4")
             if not bottom <= y <= top:
                 box(core, "metal3", x - LANE_WIDTH / 2, min(y, bottom) - 0.25,
                     x + LANE_WIDTH / 2, max(y, top) + 0.25)
+                extensions.append((pins[net], x, min(y, bottom) - 0.36, max(y, top) + 0.36))
             starts[pins[net]] = min(starts.get(pins[net], x - 0.5), x - 0.5)
             ends[pins[net]] = max(ends.get(pins[net], x + 0.5), x + 0.5)
-    if set(places) != set(CORE_PORTS.split()):
-        raise SystemExit(f"buses {sorted(places)} differ from the core ports")
+    for index, (net, x, bottom, top) in enumerate(extensions):
+        for other, other_x, other_bottom, other_top in extensions[index + 1:]:
+            if (other != net and abs(other_x - x) < LANE_WIDTH + 0.21
+                    and bottom < other_top + 0.21 and other_bottom < top + 0.21):
+                raise SystemExit(f"lanes of {net} and {other} meet at x = {x:.2f}")
+
+    # input buses of both rows joined left of the array, the pin on the lower one
+    for net in INPUT_ACROSS:
+        x = array_left - INPUT_LINKS[net]
+        ys = [places.pop(f"{net} {row}") for row in range(len(ARRAY))]
+        for row, y in enumerate(ys):
+            via(core, x, y, "metal3", "metal4")
+            box(core, "metal4", x - 0.5, y - BUS_WIDTH / 2, ends[f"{net} {row}"], y + BUS_WIDTH / 2)
+        box(core, "metal3", x - LANE_WIDTH / 2, min(ys) - 0.25, x + LANE_WIDTH / 2, max(ys) + 0.25)
+        places[net] = max(ys)
+        starts[net] = x - 0.5
     for net, y in places.items():
         half = (RAIL_WIDTH if net in ("vdd", "vss") else BUS_WIDTH) / 2
-        box(core, "metal4", starts[net], y - half, ends[net], y + half)
-        box(core, "metal4_pin", starts[net], y - half, starts[net] + 1.0, y + half)
-        core.shapes(layer["metal4_pin"]).insert(db.DText(net, db.DTrans(starts[net] + 0.5, y)))
+        if net not in INPUT_ACROSS:
+            box(core, "metal4", starts[net], y - half, ends[net], y + half)
+        if net not in ("vdd", "vss"):
+            box(core, "metal4_pin", starts[net], y - half, starts[net] + 1.0, y + half)
+            core.shapes(layer["metal4_pin"]).insert(db.DText(net, db.DTrans(starts[net] + 0.5, y)))
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     options = db.SaveLayoutOptions()
