@@ -24,7 +24,7 @@ import sys
 
 from spicerun import BenchError, deck_text, run_ngspice, spiceinit
 
-# reference code pairs, as in bench/gain_ref.sp
+# reference code pairs, as in bench/gain_ref.sp, whose code pins check_codes reads back
 REFS = [(1, 1), (2, 3), (4, 2), (7, 7)]
 BITS = ["a0", "a1", "a2", "b0", "b1", "b2"]
 PAIRS = [(a, b) for a in range(1, 8) for b in range(1, 8)]
@@ -67,6 +67,22 @@ def read_node_voltages(path):
     if not any(name.startswith("xdut.") for name in voltages) or not PORTS <= set(voltages):
         raise BenchError(f"{os.path.basename(path)}: no node voltages of the amplifier")
     return voltages
+
+
+def check_codes(path, pair):
+    """The code pins of one reference must be at the levels of its pair in REFS, as
+    the pairs are typed in bench/gain_ref.sp as well."""
+    levels = {}
+    for line in open(path):
+        m = VALUE_LINE.match(line.strip())
+        if m and m.group(1) in BITS + ["vdd"]:
+            levels[m.group(1)] = float(m.group(2))
+    if set(levels) != set(BITS + ["vdd"]):
+        raise BenchError(f"{os.path.basename(path)}: code pins or supply missing")
+    for bit, on in zip(BITS, bits_of(*pair)):
+        if abs(levels[bit] - on * levels["vdd"]) > 0.01:
+            raise BenchError(f"{os.path.basename(path)}: {bit} at {levels[bit]:.3f} V, "
+                             f"not the code pair {pair[0]}/{pair[1]}")
 
 
 def solve3(m, v):
@@ -160,7 +176,10 @@ def read_error(text):
 def transistor_gains(folder, header, netlist):
     """Gains at the 49 pairs, their worst error and the number of clamped nodes."""
     run_ngspice(folder, "gain_ref", deck_text("bench/gain_ref.sp", header, netlist))
-    refs = [read_node_voltages(os.path.join(folder, f"gain_ref_{k}.txt")) for k in range(len(REFS))]
+    paths = [os.path.join(folder, f"gain_ref_{k}.txt") for k in range(len(REFS))]
+    for path, pair in zip(paths, REFS):
+        check_codes(path, pair)
+    refs = [read_node_voltages(path) for path in paths]
     clamps = clamp_lines(predict(refs))
     log = run_ngspice(folder, "gain", deck_text("bench/gain.sp", header, netlist, clamps))
     return read_gains(log, "gain.sp"), read_error(log), len(clamps) - 1

@@ -11,7 +11,6 @@ tests/misses are run and printed and do not fail the run."""
 import math
 import os
 import sys
-import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STAND_IN = os.path.join(ROOT, "tests", "cases", "stand_in_model.sp")
@@ -91,12 +90,38 @@ def case_reference_nan():
     return refuses(lambda: bench.predict(refs))
 
 
-def case_reference_empty():
-    folder = tempfile.mkdtemp(dir=os.path.join(ROOT, "build", "tests"))
+def reference_file(text):
+    folder, _ = stand_in_folder()
     path = os.path.join(folder, "gain_ref_0.txt")
     with open(path, "w") as f:
-        f.write("a0 = 1.2\nvdd = 1.2\n")
+        f.write(text)
+    return path
+
+
+def case_reference_empty():
+    path = reference_file("a0 = 1.2\nvdd = 1.2\n")
     return refuses(lambda: bench.read_node_voltages(path))
+
+
+def code_levels(a, b, swap=False):
+    bits = bench.bits_of(a, b)
+    if swap:
+        bits[1], bits[2] = bits[2], bits[1]
+    return "".join(f"{bit} = {1.2 * on:.4f}\n" for bit, on in zip(bench.BITS, bits)) + "vdd = 1.2\n"
+
+
+def case_reference_codes():
+    path = reference_file(code_levels(4, 2))
+    try:
+        bench.check_codes(path, (4, 2))
+    except bench.BenchError as problem:
+        return False, str(problem)
+    return True, "code pins at 4/2 accepted for the pair 4/2"
+
+
+def case_reference_codes_swapped():
+    path = reference_file(code_levels(4, 2, swap=True))
+    return refuses(lambda: bench.check_codes(path, (4, 2)))
 
 
 # ------------------------------------------------------------------------------
@@ -138,7 +163,8 @@ def case_wrong_clamps():
 
 
 CASES = [case_attribution, case_references_alike, case_references_differ, case_reference_nan,
-         case_reference_empty, case_stand_in_gains, case_wrong_clamps]
+         case_reference_empty, case_reference_codes, case_reference_codes_swapped,
+         case_stand_in_gains, case_wrong_clamps]
 
 
 def main():
