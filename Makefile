@@ -7,7 +7,7 @@ BENCHES   := function gain bandwidth im3 noise offset power stability startup un
 CORNERS_X := ss_hot_low ff_hot_low ff_cold ss_res_bcs ff_res_wcs
 RECORD    := build/crossings/record.txt
 
-.PHONY: main tests unit crossings signoff layout FORCE
+.PHONY: main tests unit crossings signoff layout rc rc-runs FORCE
 
 # whole amplifier through power-up, code changes and shutdown, typical corner
 main: layout
@@ -21,6 +21,7 @@ tests:
 	python3 tests/test_model_bench.py
 	python3 tests/test_gain_bench.py
 	python3 tests/test_layout_builds.py
+	python3 tests/test_rc_record.py
 
 .PHONY: model-tests model-params model-sweep
 PARAMS ?= build/model/tt/bobpga.params
@@ -72,6 +73,36 @@ build/crossings/%.txt: layout
 	  grep -E "^(row|$* )|rror" $@.log >> $@; \
 	done
 	@rm -f $@.log
+
+# core extracted with wire resistance (rc) against capacitance only (c), on the GDS
+# that is there; outside CI
+RC_JOBS     ?= 3
+RC_BENCHES  := gain bandwidth function
+RC_CORNERS  := tt fast ff_res_wcs
+RC_CROSSING := ff_res_wcs
+RC_RUNS     := $(foreach variant,rc c,$(foreach bench,function gain bandwidth,\
+                 $(foreach corner,$(RC_CORNERS),build/rc/$(variant)-$(bench)-$(corner).exit)))
+
+rc_part   = $(word $(2),$(subst -, ,$(1)))
+rc_config = $(if $(filter rc,$(call rc_part,$(1),1)),build/rc/)$(if \
+              $(filter $(RC_CROSSING),$(call rc_part,$(1),3)),$(CROSSINGS),$(CONFIG))
+
+rc:
+	@test -f build/layout/core.gds || { echo "rc: build/layout/core.gds not found; make layout draws it"; exit 1; }
+	rm -rf build/rc
+	@mkdir -p build/rc/$(dir $(CONFIG)) build/rc/$(dir $(CROSSINGS))
+	python3 tools/rc_config.py $(CONFIG) build/rc/$(CONFIG)
+	python3 tools/rc_config.py $(CROSSINGS) build/rc/$(CROSSINGS)
+	$(MAKE) --no-print-directory -j $(RC_JOBS) rc-runs
+	python3 tools/rc_record.py build/rc --benches $(RC_BENCHES) --corners $(RC_CORNERS)
+
+rc-runs: $(RC_RUNS)
+
+# A run's exit status goes to its .exit file, so that one failed run does not stop
+# the others. rc_record.py fails on it.
+build/rc/%.exit:
+	signoff sim $(call rc_config,$*) $(call rc_part,$*,2) --corner $(call rc_part,$*,3) \
+	  --samples 0 -j 1 --out build/rc/$* > build/rc/$*.log 2>&1; echo $$? > $@
 
 FORCE:
 
