@@ -94,6 +94,7 @@ Other jobs are:
 | `make layout` | the core's GDS in build/layout and doc/layout.png |
 | `make unit` | one unit at the corners that bound the common-mode window |
 | `make crossings` | every bench at the crossings of supply, temperature and process |
+| `make rc` | the gain, bandwidth and function benches at tt, fast and ff_res_wcs with the core extracted with wire resistance and with capacitance only, compared in build/rc/record.txt; not run by CI |
 | `make signoff` | the whole sign-off of signoff/bobpga.toml |
 | `make model-params model-sweep` | model parameters at tt, then the model's two-tone sweep of every code pair |
 | `make datasheet` | the datasheet's curves at tt and doc/*.png; needs python3-matplotlib and python3-numpy from the distribution |
@@ -120,6 +121,6 @@ starts each code pair from clamps predicted by four reference operating points
 | layout/ | klayout.db script of the core |
 | signoff/ | configurations (whole amplifier, drawn core, crossing corners), the locked limits and the list of open items |
 | crossings/ | the crossing corners, which signoff/crossings.toml includes too, and a configuration with every bench, for `make crossings` |
-| tools/ | junction geometry of the MOS lines, checked by `make tests` |
+| tools/ | junction geometry of the MOS lines, checked by `make tests`, and the configuration copies and record of `make rc` |
 | tests/ | stand-ins with known answers and their runner, the model's testbench, the gain and model benches' cases, and the planted faults |
 | doc/ | datasheet, design notes, design review, the datasheet's benches and plot script (doc/plots.py, which generates the PNGs) |
