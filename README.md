@@ -122,5 +122,5 @@ starts each code pair from clamps predicted by four reference operating points
 | signoff/ | configurations (whole amplifier, drawn core, crossing corners), the locked limits and the list of open items |
 | crossings/ | the crossing corners, which signoff/crossings.toml includes too, and a configuration with every bench, for `make crossings` |
 | tools/ | junction geometry of the MOS lines, checked by `make tests`, and the configuration copies and record of `make rc` |
-| tests/ | stand-ins with known answers and their runner, the model's testbench, the gain and model benches' cases, and the planted faults |
+| tests/ | stand-ins with known answers and their runner, the model's testbench, the gain and model benches' cases, the rc record's cases and the planted faults |
 | doc/ | datasheet, design notes, design review, the datasheet's benches and plot script (doc/plots.py, which generates the PNGs) |
