@@ -80,6 +80,7 @@ RC_JOBS     ?= 3
 RC_BENCHES  := gain bandwidth function
 RC_CORNERS  := tt fast ff_res_wcs
 RC_CROSSING := ff_res_wcs
+# rc runs and the function bench take longest, so they start first
 RC_RUNS     := $(foreach variant,rc c,$(foreach bench,function gain bandwidth,\
                  $(foreach corner,$(RC_CORNERS),build/rc/$(variant)-$(bench)-$(corner).exit)))
 
@@ -88,6 +89,7 @@ rc_config = $(if $(filter rc,$(call rc_part,$(1),1)),build/rc/)$(if \
               $(filter $(RC_CROSSING),$(call rc_part,$(1),3)),$(CROSSINGS),$(CONFIG))
 
 rc:
+	@case "$(RC_JOBS)" in 1|2|3) ;; *) echo "rc: RC_JOBS is 1, 2 or 3, not '$(RC_JOBS)'"; exit 1 ;; esac
 	@test -f build/layout/core.gds || { echo "rc: build/layout/core.gds not found; make layout draws it"; exit 1; }
 	rm -rf build/rc
 	@mkdir -p build/rc/$(dir $(CONFIG)) build/rc/$(dir $(CROSSINGS))

@@ -164,7 +164,7 @@ def figure_lines(pairs, problems):
                 problems.append(f"{bench} at {corner}: figure {name} is missing in the {side} run")
                 continue
             if len(old) != len(new):
-                problems.append(f"{bench} at {corner}: figure {name} printed {len(old)} times in c, {len(new)} in rc")
+                problems.append(f"{bench} at {corner}: figure {name} printed {len(old)} times in c and {len(new)} in rc, so its values cannot be paired")
                 continue
             for index, (a, b) in enumerate(zip(old, new), 1):
                 label = name if len(old) == 1 else f"{name} ({index})"
