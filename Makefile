@@ -75,10 +75,11 @@ build/crossings/%.txt: layout
 
 FORCE:
 
-# drawn core, then doc/layout.png from its GDS through KLayout's LayoutView
+# drawn core and bias, then doc/layout.png from the core's GDS through KLayout's LayoutView
 layout:
-	rm -f build/layout/core.gds
+	rm -f build/layout/core.gds build/layout/bias.gds
 	$(PYTHON_EXE) layout/core.py
+	$(PYTHON_EXE) layout/bias.py
 	$(PYTHON_EXE) -c 'import klayout.lay as lay; \
 	  view = lay.LayoutView(); \
 	  view.load_layout("build/layout/core.gds", True); \

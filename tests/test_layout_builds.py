@@ -3,7 +3,7 @@
 # test_layout_builds.py -- layout builds at once in scratch copies
 # ------------------------------------------------------------------------------
 """Starts `make layout` in three scratch copies of the project at the same moment and
-requires a GDS file from each. The kit's PCell library writes a temp file for
+requires both GDS files from each. The kit's PCell library writes a temp file for
 each device module on import and deletes it after loading, so builds that share
 a temp folder take each other's files.
 The race depends on timing: without private temp folders 2 of 50 builds
@@ -18,7 +18,7 @@ import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ROUNDS = 30
-GDS = os.path.join("build", "layout", "core.gds")
+GDS = [os.path.join("build", "layout", name) for name in ("core.gds", "bias.gds")]
 
 
 def scratch_copy(parent, name):
@@ -42,9 +42,9 @@ def main():
         for round_number in range(1, ROUNDS + 1):
             runs = []
             for folder in copies:
-                gds = os.path.join(folder, GDS)
-                if os.path.exists(gds):
-                    os.remove(gds)
+                for gds in GDS:
+                    if os.path.exists(os.path.join(folder, gds)):
+                        os.remove(os.path.join(folder, gds))
                 log = open(os.path.join(folder, "layout.log"), "w")
                 runs.append((folder, log, subprocess.Popen(
                     ["make", "--no-print-directory", "layout"], cwd=folder,
@@ -53,7 +53,7 @@ def main():
                 code = proc.wait()
                 log.close()
                 name = os.path.basename(folder)
-                built = os.path.exists(os.path.join(folder, GDS))
+                built = all(os.path.exists(os.path.join(folder, gds)) for gds in GDS)
                 if code == 0 and built:
                     print(f"PASS round {round_number} {name}")
                     continue
