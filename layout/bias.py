@@ -56,15 +56,15 @@ PORTS = "vbn vbp vcas vocm pd"
 GAP = 1.0               # between devices in a row
 TRACK_PITCH = 0.5       # Metal2 tracks
 TRACK_WIDTH = 0.2
-RAIL_PITCH = 1.0        # vss and vdd tracks, the first two of every channel
-RAIL_TRACK = 0.6
+RAIL_PITCH = 1.2        # vss and vdd tracks, the first two of every channel
+RAIL_TRACK = 0.8
 LANE_PITCH = 0.6        # Metal3 lanes
 LANE_WIDTH = 0.2
 STUB_WIDTH = 0.16
 SEGMENT_PITCH = 1.6     # resistor segments
 ARRAY_GAP = 4.0         # from the rows beside the resistor array, wells included
 STRAP_WIDTH = 2.0       # Metal3 rail straps
-RAIL_WIDTH = 2.0        # Metal4 rails along the bottom (vss) and top (vdd) edges
+RAIL_WIDTH = 4.0        # Metal4 rails along the bottom (vss) and top (vdd) edges
 EDGE = 0.6
 
 # ------------------------------------------------------------------------------
@@ -105,6 +105,14 @@ def via(cell, x, y, lower, upper):
             else:
                 pad = half + VIA_ENCLOSURE
                 box(cell, metal, x - pad, y - 0.26, x + pad, y + 0.26)
+
+
+def rail_via(cell, x, y):
+    """Two via1 cuts one above the other, from a stub to a rail track."""
+    half = VIA_SIZE / 2
+    for cut_y in (y - 0.205, y + 0.205):
+        box(cell, "via1", x - half, cut_y - half, x + half, cut_y + half)
+    box(cell, "metal1", x - half - VIA_ENCLOSURE, y - 0.35, x + half + VIA_ENCLOSURE, y + 0.35)
 
 
 def via_row(cell, cut, x, y, count):
@@ -421,7 +429,7 @@ def main():
                 wells[-1][1:4] = [y + height + 0.3, max(wells[-1][2], right), index]
             else:
                 wells.append([y - 0.5, y + height + 0.3, right, index])
-        tracks = track_places(stubs, y + height + 0.5)
+        tracks = track_places(stubs, y + height + 0.6)
         channels.append((tracks, stubs))
         y = max(tracks.values()) + TRACK_PITCH + 0.4
     width = max(ends) + EDGE
@@ -449,7 +457,10 @@ def main():
     for tracks, stubs in channels:
         for net, stub_x, stub_y in stubs:
             box(bias, "metal1", stub_x - STUB_WIDTH / 2, stub_y, stub_x + STUB_WIDTH / 2, tracks[net])
-            via(bias, stub_x, tracks[net], "metal1", "metal2")
+            if net in ("vss", "vdd"):
+                rail_via(bias, stub_x, tracks[net])
+            else:
+                via(bias, stub_x, tracks[net], "metal1", "metal2")
         for net in tracks:
             if net in ("vss", "vdd"):
                 box(bias, "metal2", 0, tracks[net] - RAIL_TRACK / 2, width, tracks[net] + RAIL_TRACK / 2)
@@ -483,9 +494,14 @@ def main():
         box(bias, "metal3", strap_x - STRAP_WIDTH / 2, min(ends_y) - RAIL_WIDTH / 2,
             strap_x + STRAP_WIDTH / 2, max(ends_y) + RAIL_WIDTH / 2)
         for track_y in track_ys:
-            via_row(bias, "via2", strap_x, track_y, 4)
-        for offset in (-0.5, 0.0, 0.5):
-            via_row(bias, "via3", strap_x, rails[net] + offset, 4)
+            for offset in (-0.205, 0.205):
+                via_row(bias, "via2", strap_x, track_y + offset, 4)
+        for row in range(7):
+            via_row(bias, "via3", strap_x, rails[net] + (row - 3) * 0.5, 4)
+
+    # lower left corner of the drawing at the origin
+    corner = bias.dbbox()
+    bias.transform(db.DTrans(-corner.left, -corner.bottom))
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     options = db.SaveLayoutOptions()
