@@ -836,3 +836,154 @@ products at 7 and 13 MHz were below -290 dBc, the floor of the arithmetic, becau
 model is linear below its swing limits. Its IM3 therefore says nothing, and the
 transistor figure (-42.5 dBc at tt) stands for the amplifier.
 
+
+6. Drawn bias
+=============
+
+``layout/bias.py`` draws ``netlist/bias.sp`` into ``build/layout/bias.gds`` (top cell
+``bias``) with the kit's PCells. It reads the devices, their nets and sizes from the
+netlist's X lines, and holds only the drawing choices: the rows, the finger splits and
+the order of the resistor segments. The block measures 156.26 by 85.68 um (13,388 um2)
+with its lower left corner at the origin. ``signoff run signoff/bias.toml`` passes DRC,
+LVS, extraction and the unit tail row at tt, slow and fast.
+
+6.1 Floor plan and ports
+------------------------
+
+The decoupling caps take the bottom rows. XCP is drawn as five pieces of three
+fingers and XCN as two, each piece between taps. The vbp column (XMTR, XMCR, XMPR)
+shares the XCN row. The resistor array stands at the lower right edge, beside the two
+XCP rows. It holds ten XRCTAT segments and four XRPTAT segments side by side at a
+pitch of 1.6 um, then the two XRDS segments, with a poly dummy stripe at each end and
+between the groups. Above the caps lies the reference pair, drawn as five pieces of
+two fingers (XMPTAT, XMPTAT, XMREF, XMPTAT, XMPTAT) with a dummy finger at each end,
+so that both devices share one centroid. The start-up sink XMSREF (80 um long) has a
+row of its own. The top row holds the pgate mirrors with every finger 4u by 4u and
+turned the same way, XMPD and XMPF in the middle, XMPN split in two halves on either
+side, and XMPC and XMPS outside them.
+
+Each row has a channel of Metal2 tracks above it, and Metal3 lanes join the channels.
+The ports are placed as the following table gives, in um from the lower left corner.
+
+======  =========================  =====  ================
+Port    Layer                      x      y
+======  =========================  =====  ================
+vbn     Metal3 lane, 0.2 um wide   1.0    45.56 to 77.64
+vbp     Metal3 lane, 0.2 um wide   1.6    17.68 to 79.14
+vcas    Metal3 lane, 0.2 um wide   2.2    46.06 to 77.14
+vocm    Metal3 lane, 0.2 um wide   2.8    48.06 to 61.42
+pd      Metal3 lane, 0.2 um wide   3.4    62.70 to 80.64
+vss     Metal4 rail, 4 um wide     0.0    0.00 to 4.00
+vdd     Metal4 rail, 4 um wide     0.0    81.68 to 85.68
+======  =========================  =====  ================
+
+The rails run the full width of the block and can be fed from either end.
+
+6.2 Resistors as straight segments
+----------------------------------
+
+The kit's rppd model adds (2 w / kappa + ps) of length for each bend, while a
+straight segment joined in metal adds two contact heads of about 70 ohm. In an
+operating point of the resistors alone at 27 C, segments of the former lengths gave
+184.2 kohm for XRCTAT (186.3 kohm bent) and 75.7 kohm for XRPTAT (76.4 kohm bent).
+The netlist now lists each segment, and the segment lengths (36.4, 37.35 and 37.53 um
+for XRCTAT, XRPTAT and XRDS) hold the bent forms' resistance within 0.05 % at the
+typical, wcs and bcs resistor corners at 27, -40 and 85 C. The reference current and
+its temperature slope therefore stay where they were. XMTR is 31.22 um wide, seven
+fingers of 4.46 um that the PCell can draw, instead of 31.2 um.
+
+The bias bench on the schematic (``signoff sim signoff/bobpga.toml bias --corner
+CORNER --schematic``) gave the following figures before and after the change. The
+tail probe of that bench is its own 8u by 1u device at 0.3 V.
+
+==========================  =======  =======  =======  =======  =======  =======
+Figure                      tt       tt       slow     slow     fast     fast
+                            before   after    before   after    before   after
+==========================  =======  =======  =======  =======  =======  =======
+probe tail (uA)             13.476   13.476   14.070   14.074   13.627   13.621
+vbn (V)                     0.3260   0.3260   0.4049   0.4049   0.2533   0.2532
+vbp (V)                     0.6562   0.6561   0.4852   0.4851   0.8375   0.8375
+vcas (V)                    0.7808   0.7808   0.7786   0.7787   0.7861   0.7860
+supply current (uA)         68.88    68.92    65.14    65.19    73.36    73.37
+settling after ramp (us)    1.479    1.478    1.497    1.496    1.549    1.549
+settling after pd (us)      0.786    0.781    0.770    0.770    0.840    0.838
+==========================  =======  =======  =======  =======  =======  =======
+
+The start-up and function benches at slow and fast were not rerun for this change,
+since no figure of the block moved by more than 0.05 %.
+
+6.3 Unit tail row
+-----------------
+
+``bench/bias_tail.sp`` drives a unit tail (18u by 1u, four fingers) from the extracted
+bias's vbn, under a unit's pair at vocm, its bleeder on vbp and its cascode on vcas,
+so the tail runs at its own VDS. The row holds the current within 10 % of the 28.6 uA
+design value at every corner, the tolerance of the plan's budget for the tail current.
+``signoff run signoff/bias.toml`` gave 28.60 uA at tt, 27.23 uA at slow and 30.47 uA
+at fast, with the tail's VDS at 0.170, 0.092 and 0.248 V.
+
+6.4 Rail drop
+-------------
+
+The extraction holds no wire resistance, so the drop on vdd and vss was taken by hand
+from the sheet and via resistances of the kit's Magic extraction deck (Metal1 110
+mohm/sq, Metal2 to Metal4 88 mohm/sq, 9 ohm a via). Each channel has a vss and a vdd
+track 0.8 um wide in Metal2. Three pairs of Metal3 straps, 2 um wide, join them to
+the Metal4 rails at the left edge, in the middle and at the right edge. Every rail
+stub has two via1 cuts, every strap meets a track with eight via2 cuts and its rail
+with 28 via3 cuts. The worst devices are XMTR on vss (50 uA in four source strips) and
+XMLOAD on vdd (44 uA in ten source strips). The following table gives the drop from
+the rail's left end to the farthest source strip of each. It takes the whole device
+current and that of the rows it passes through the middle strap, and the whole block
+current (73 uA at fast) along the Metal4 rail from the left end, so both sums are
+upper bounds.
+
+=========================================  ===========  ============
+Piece                                      vss, XMTR    vdd, XMLOAD
+=========================================  ===========  ============
+Metal1 stub, 0.16 um wide                  11 uV        7 uV
+two via1 cuts                              57 uV        20 uV
+Metal2 track to the middle strap           59 uV        72 uV
+eight via2 cuts                            57 uV        50 uV
+Metal3 strap to the rail                   129 uV       112 uV
+28 via3 cuts                               23 uV        23 uV
+Metal4 rail from the left end              123 uV       127 uV
+sum                                        0.46 mV      0.41 mV
+=========================================  ===========  ============
+
+Fed from both ends, the Metal4 term falls to about a quarter.
+
+6.5 Latch-up spacing of the first drawing
+-----------------------------------------
+
+The first drawing had taps at the ends of each row only, and the kit's deck flagged 11
+pieces of P+ active more than 20 um from an ntap (LU.a), in the middle of the XCP and
+XMLOAD pieces and of the mirror row. The taps are now as tall as their row and stand
+between every cap piece, XMLOAD is drawn as two pieces with a tap between them, and
+the mirror row has ntaps between its device groups.
+
+6.6 Extracted bias in the amplifier
+-----------------------------------
+
+``signoff/bobpga.toml`` and both crossing configurations now simulate the extracted
+bias as well as the extracted core. Four benches were run with it (``signoff sim
+signoff/bobpga.toml BENCH --corner CORNER``) and with a copy of that configuration
+without the bias's layout, so that the bias stays a schematic. The following table
+compares them.
+
+=====================================  ======  =========  ==========
+Figure                                 Corner  Extracted  Schematic
+                                               bias       bias
+=====================================  ======  =========  ==========
+start-up (us)                          tt      2.291      2.262
+supply current at 7/7 (uA)             tt      892.76     892.75
+function gain error (dB)               tt      0.1896     0.1896
+common-mode step settling (us)         tt      0.542      0.542
+common-mode error (mV)                 tt      -2.69      -2.63
+gain error (dB)                        slow    0.0977     0.0977
+largest gain spread, 30 samples (dB)   slow    0.0804     0.0794
+bandwidth at 7/1 (MHz)                 fast    24.05      24.05
+=====================================  ======  =========  ==========
+
+The extracted bias starts 29 ns later, from about 1.1 pF of wiring on its nodes. The
+spread differs because the extracted bias's devices draw other mismatch samples.
