@@ -985,5 +985,7 @@ largest gain spread, 30 samples (dB)   slow    0.0804     0.0794
 bandwidth at 7/1 (MHz)                 fast    24.05      24.05
 =====================================  ======  =========  ==========
 
-The extracted bias starts 29 ns later, from about 1.1 pF of wiring on its nodes. The
-spread differs because the extracted bias's devices draw other mismatch samples.
+The extracted bias starts 29 ns later. Its wiring adds 112 fF on pgate and 72 fF on
+refgate to the reference, and 297 fF, 158 fF and 82 fF to vbp, vbn and vcas, all small
+against the decoupling. The spread differs because the extracted bias's devices draw
+other mismatch samples.
