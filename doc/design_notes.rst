@@ -988,4 +988,10 @@ bandwidth at 7/1 (MHz)                 fast    24.05      24.05
 The extracted bias starts 29 ns later. Its wiring adds 112 fF on pgate and 72 fF on
 refgate to the reference, and 297 fF, 158 fF and 82 fF to vbp, vbn and vcas, all small
 against the decoupling. The spread differs because the extracted bias's devices draw
-other mismatch samples.
+other mismatch samples. The bias bench on the extracted bias at tt gave the same
+levels as the schematic of section 6.2 within 0.1 mV, and settled 1.534 us after the
+ramp and 0.856 us after pd (1.478 and 0.781 us on the schematic).
+
+The start-up fault of section 5.1 now needs ``make layout``, so that the patched
+netlist is drawn and extracted. On a patched copy the startup row read 1000 us at tt
+on the extracted bias (``signoff sim signoff/bobpga.toml startup --corner tt``).
