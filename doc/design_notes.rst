@@ -865,17 +865,17 @@ side, and XMPC and XMPS outside them.
 Each row has a channel of Metal2 tracks above it, and Metal3 lanes join the channels.
 The ports are placed as the following table gives, in um from the lower left corner.
 
-======  =========================  =====  ================
-Port    Layer                      x      y
-======  =========================  =====  ================
-vbn     Metal3 lane, 0.2 um wide   1.0    45.56 to 77.64
-vbp     Metal3 lane, 0.2 um wide   1.6    17.68 to 79.14
-vcas    Metal3 lane, 0.2 um wide   2.2    46.06 to 77.14
-vocm    Metal3 lane, 0.2 um wide   2.8    48.06 to 61.42
-pd      Metal3 lane, 0.2 um wide   3.4    62.70 to 80.64
-vss     Metal4 rail, 4 um wide     0.0    0.00 to 4.00
-vdd     Metal4 rail, 4 um wide     0.0    81.68 to 85.68
-======  =========================  =====  ================
+======  =========================  ===============  ================
+Port    Layer                      x                y
+======  =========================  ===============  ================
+vbn     Metal3 lane, 0.2 um wide   1.0              45.56 to 77.64
+vbp     Metal3 lane, 0.2 um wide   1.6              17.68 to 79.14
+vcas    Metal3 lane, 0.2 um wide   2.2              46.06 to 77.14
+vocm    Metal3 lane, 0.2 um wide   2.8              48.06 to 61.42
+pd      Metal3 lane, 0.2 um wide   3.4              62.70 to 80.64
+vss     Metal4 rail, 4 um wide     0.00 to 156.26   0.00 to 4.00
+vdd     Metal4 rail, 4 um wide     0.00 to 156.26   81.68 to 85.68
+======  =========================  ===============  ================
 
 The rails run the full width of the block and can be fed from either end.
 
