@@ -74,8 +74,8 @@ build/crossings/%.txt: layout
 	done
 	@rm -f $@.log
 
-# core extracted with wire resistance (rc) against capacitance only (c), on the GDS
-# that is there; outside CI
+# drawn core and bias extracted with wire resistance (rc) against capacitance only
+# (c), on the GDS files that are there; outside CI
 RC_JOBS     ?= 3
 RC_BENCHES  := gain bandwidth function
 RC_CORNERS  := tt fast ff_res_wcs
@@ -90,7 +90,8 @@ rc_config = $(if $(filter rc,$(call rc_part,$(1),1)),build/rc/)$(if \
 
 rc:
 	@case "$(RC_JOBS)" in 1|2|3) ;; *) echo "rc: RC_JOBS is 1, 2 or 3, not '$(RC_JOBS)'"; exit 1 ;; esac
-	@test -f build/layout/core.gds || { echo "rc: build/layout/core.gds not found; make layout draws it"; exit 1; }
+	@for gds in build/layout/core.gds build/layout/bias.gds; do \
+	  test -f $$gds || { echo "rc: $$gds not found; make layout draws it"; exit 1; }; done
 	rm -rf build/rc
 	@mkdir -p build/rc/$(dir $(CONFIG)) build/rc/$(dir $(CROSSINGS))
 	python3 tools/rc_config.py $(CONFIG) build/rc/$(CONFIG)
@@ -108,19 +109,12 @@ build/rc/%.exit:
 
 FORCE:
 
-# drawn core and bias, then doc/layout.png from the core's GDS through KLayout's LayoutView
+# drawn core and bias, then doc/layout.png of the two side by side
 layout:
 	rm -f build/layout/core.gds build/layout/bias.gds
 	$(PYTHON_EXE) layout/core.py
 	$(PYTHON_EXE) layout/bias.py
-	$(PYTHON_EXE) -c 'import klayout.lay as lay; \
-	  view = lay.LayoutView(); \
-	  view.load_layout("build/layout/core.gds", True); \
-	  view.load_layer_props("$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"); \
-	  view.set_config("text-visible", "false"); \
-	  view.max_hier(); \
-	  view.zoom_fit(); \
-	  view.save_image("doc/layout.png", 1400, 240)'
+	$(PYTHON_EXE) layout/floorplan.py
 
 # the whole sign-off, as CI runs it
 signoff: layout

@@ -102,8 +102,8 @@ corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff,
 worst code pair, for instance); min and max are the least and greatest of these over
 the three corners, and typ is tt.
 Every figure is from ``signoff run signoff/bobpga.toml`` in ``.ci/run`` on the drawn and
-extracted core (capacitance extraction) with the bias as a schematic and estimated
-wiring between them.
+extracted core and bias (capacitance extraction), with the wiring between the two
+blocks estimated from their floor plan (section 6).
 
 ===========================================  ======  =======  =======  =======  =======
 Parameter                                    Limit   Min      Typ      Max      Unit
@@ -277,25 +277,45 @@ step at every corner.
 =========
 
 The core (both arrays and the common-mode loop) is drawn by ``layout/core.py`` and
-measures 656.8 um by 114.3 um, 75077 um2. It has no DRC error and matches its
-schematic in LVS (``signoff run signoff/core.toml``). The bias is not drawn
-yet. Its wiring to the core is estimated at 30 fF on each bias line.
+measures 417.3 um by 215.9 um, 90078 um2. The bias is drawn by ``layout/bias.py`` and
+measures 156.3 um by 85.7 um, 13388 um2. Each has no DRC error and matches its
+schematic in LVS (``signoff run signoff/core.toml`` and ``signoff run
+signoff/bias.toml``). Both scripts read the devices and their sizes from the block
+netlists.
 
 .. image:: layout.png
 
-The array is one row of sixteen unit slots. The following pattern gives them from
-left to right, with D a dummy, A a G1 unit and B a G2 unit, and the digit the code
-bit weight. Each G1 group shares its centroid with the G2 group of the same weight,
-so a gradient along the row moves both arrays alike and the ratio a/b stays put.
+The picture shows the bias (left) mirrored so that its line pins face the core, 5 um
+from the core's left edge, as ``layout/floorplan.py`` places it. vbn, vcas and vbp
+then run straight in Metal4 for 61 to 62 um from pin to pin, and ``netlist/bobpga.sp``
+carries their capacitance (4 to 7 fF).
+
+The units stand in two rows of nine slots with a bus channel between them. The
+upper row is drawn mirrored, so both rows turn their loads and outputs to the
+channel. The following pattern gives the slots, the upper row first, with D a dummy,
+A a G1 unit and B a G2 unit, and the digit the code bit weight. Every G1 group shares
+its centroid with the G2 group of the same weight in both directions, except the
+code-1 units, which share the centre column.
 
 .. code-block:: text
 
-   D B4 A4 A2 B2 A4 B4 A1 B1 B4 A4 B2 A2 A4 B4 D
+   D A4 B4 A2 A1 B2 B4 A4 D
+   D B4 A4 B2 B1 A2 A4 B4 D
 
-The common-mode loop and its lag capacitor sit to the right of the array. Every pin
-is a Metal4 bus that runs below the array, with its pin at the left end (from the
-top: vss, vdd, vbn, vcp, vcas, vbp, a0 to a2, b0 to b2, cmo, vocm, pd). The outputs,
-inputs and the G2 inputs run across the array just above its lower edge.
+vdd and vss are TopMetal1 straps, 4 um wide, over the tails and over the loads of
+each row, joined by TopMetal2 spines at both ends of the array. Each spine carries a
+pin, and the supply should be brought to both ends. By hand the worst drop from a
+pin to a unit's tail or load is 0.65 mV with both ends fed and 0.9 mV with one
+(Design notes, section 2.19). The other pins are Metal4 buses in the channel, each
+with its pin at the left end of the bus: vbn, vcas, vbp, a0 to a2, b0 to b2, outp,
+outn, fbp, fbn, cmo, vocm and pd. The G1 inputs inp and inn run across each row and
+are joined left of the array, where their pins are. The common-mode loop stands to
+the right of the array with its lag capacitor above it, and takes its supply from the
+right-hand spines.
+
+The bias's pins are Metal3 lanes on its left edge (vbn, vbp, vcas, vocm, pd) and
+Metal4 rails 4 um wide along its lower (vss) and upper (vdd) edges (Design notes,
+section 6).
 
 7. Model
 ========
@@ -400,6 +420,4 @@ and 1/1) is missed at most corners, with its best figures there, and the review
 cases on the core's wire resistance and on the model (Design notes and design
 review) are not built yet. Every row of the specification is met at every corner
 that it names. The stretch row of IM3 (-46 dBc) is met at tt, slow and fast and missed
-at ff with wcs resistors, and gates nothing. The bias is a schematic with estimated
-wiring to the drawn core, since the specification asks for the arrays and their
-common-mode loop to be drawn.
+at ff with wcs resistors, and gates nothing.

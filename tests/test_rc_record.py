@@ -270,7 +270,8 @@ def case_config_made_up():
     want = [("core", "rc"), ("bias", None), ("pad", "rc")]
     got = [(cell["name"], cell.get("parasitics")) for cell in cells]
     changed = [line for line in text.splitlines() if line not in MADE_UP.splitlines()]
-    ok = got == want and changed == ['parasitics = "rc"', 'parasitics = "rc"'] and len(text.splitlines()) == len(MADE_UP.splitlines()) + 1
+    ok = (got == want and changed == ['patience = 3', 'parasitics = "rc"', 'parasitics = "rc"']
+          and len(text.splitlines()) == len(MADE_UP.splitlines()) + 2)
     return ok, f"cells {got}, new lines {changed}"
 
 
@@ -282,6 +283,14 @@ def case_config_nothing_drawn():
     return False, "a configuration with no drawn cell was copied"
 
 
+def case_config_patience_set():
+    try:
+        rc_config.convert("patience = 2\n" + MADE_UP)
+    except rc_config.ConfigError as error:
+        return True, str(error)
+    return False, "a configuration that sets patience was copied"
+
+
 def case_config_project():
     wrong = []
     for path in ("signoff/bobpga.toml", "crossings/bobpga.toml"):
@@ -290,21 +299,23 @@ def case_config_project():
         before, after = tomllib.loads(source), tomllib.loads(text)
         drawn = [cell["name"] for cell in after["cell"] if cell.get("parasitics") == "rc"]
         restored = copy.deepcopy(after)
+        patience = restored.pop("patience", None)
         for cell, old in zip(restored["cell"], before["cell"]):
             if "parasitics" in old:
                 cell["parasitics"] = old["parasitics"]
             else:
                 cell.pop("parasitics", None)
-        if drawn != ["core"] or restored != before:
+        if drawn != ["core", "bias"] or patience != 3 or restored != before:
             wrong.append(f"{path}: rc on {drawn}")
-    return not wrong, "; ".join(wrong) or "core alone gets rc in both configurations"
+    return not wrong, "; ".join(wrong) or "the core and the bias get rc in both configurations"
 
 
 CASES = [case_known, case_missing_figure, case_missing_row_value, case_missing_row, case_missing_exit,
          case_failed_run, case_missed_row, case_garbled_line, case_no_wire_resistors, case_wire_resistors_in_c,
          case_bandwidth_5_1_tt, case_bandwidth_5_1_fast, case_bandwidth_5_1_up, case_bandwidth_4_9_tt,
          case_bandwidth_4_9_fast, case_gain_0_051_tt, case_gain_0_051_fast, case_gain_0_049_tt,
-         case_gain_0_049_fast, case_config_made_up, case_config_nothing_drawn, case_config_project]
+         case_gain_0_049_fast, case_config_made_up, case_config_nothing_drawn, case_config_patience_set,
+         case_config_project]
 
 
 def main():

@@ -3,7 +3,9 @@
 # rc_config.py -- configuration copy with drawn cells extracted as rc
 # ------------------------------------------------------------------------------
 """Writes a copy of a signoff configuration in which every [[cell]] that has a
-layout key gets parasitics = "rc". Every other line is kept as it is. Paths in a
+layout key gets parasitics = "rc", and the time-outs are PATIENCE times longer, as
+wire resistance makes the function bench several times slower than signoff's
+30 minutes. Every other line is kept as it is. Paths in a
 configuration are taken from the project's root, so the copy may sit anywhere.
 
     python3 tools/rc_config.py SOURCE COPY
@@ -16,6 +18,9 @@ import tomllib
 
 HEADER = re.compile(r"^\s*\[\[?\s*([\w.\"-]+)\s*\]\]?\s*(#.*)?$")
 KEY = re.compile(r"^(\s*)([A-Za-z_][\w-]*)(\s*=\s*)")
+
+
+PATIENCE = 3
 
 
 class ConfigError(Exception):
@@ -41,6 +46,8 @@ def with_rc(text):
     out = []
     for name, start, end in tables(lines):
         block = lines[start:end]
+        if name == "":
+            block.append(f"patience = {PATIENCE}\n")
         if re.sub(r"\s", "", name) != "[[cell]]":
             out += block
             continue
@@ -66,6 +73,7 @@ def with_rc(text):
 
 def expected(settings):
     wanted = copy.deepcopy(settings)
+    wanted["patience"] = PATIENCE
     for cell in wanted.get("cell", []):
         if "layout" in cell:
             cell["parasitics"] = "rc"
@@ -79,6 +87,8 @@ def convert(text):
         source = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"the source is not TOML: {error}")
+    if "patience" in source:
+        raise ConfigError("the source sets patience already")
     if not any("layout" in cell for cell in source.get("cell", [])):
         raise ConfigError("no [[cell]] has a layout key, so nothing would be extracted with resistance")
     result = with_rc(text)
@@ -87,7 +97,8 @@ def convert(text):
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"the copy is not TOML: {error}")
     if written != expected(source):
-        raise ConfigError("the copy differs from the source in more than the parasitics of its drawn cells")
+        raise ConfigError("the copy differs from the source in more than the parasitics of its drawn "
+                          "cells and the patience")
     return result
 
 

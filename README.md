@@ -8,13 +8,14 @@ forms the load. Code bits and shutdown are pins, and there is no control logic. 
 amplifier runs on sg13_lv devices from 1.08 to 1.32 V and -40 to 85 C, and drives the
 ADC's 1 pF per side directly.
 
-The core (both arrays and the common-mode feedback) is drawn by `layout/core.py` and
-every bench simulates its capacitance extraction. The bias stays a schematic, with
-estimated wiring to the core.
+The core (both arrays and the common-mode feedback) and the bias are drawn by
+`layout/core.py` and `layout/bias.py`, and every bench simulates their capacitance
+extraction, with the short wiring between the two blocks estimated by hand.
 
-![Drawn core](doc/layout.png)
+![Drawn bias (left) and core (right)](doc/layout.png)
 
-The picture is made by `make layout` from the GDS through KLayout's LayoutView.
+The picture is made by `make layout`, which places the two blocks side by side as
+`layout/floorplan.py` gives and draws them through KLayout's LayoutView.
 
 ## 1. Documents
 
@@ -40,7 +41,7 @@ at the tail's own VDS and derives vcas from vocm.
 The following table gives the worst figure of each row at the corners tt (1.2 V,
 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C), from `signoff run
 signoff/bobpga.toml` in `.ci/run` on a clean clone of this revision. Every bench
-simulates the extracted core (Magic, capacitance only) with the bias as a schematic.
+simulates the extracted core and bias (Magic, capacitance only).
 The configuration ended SIGNOFF OPEN: every row is met except the project's
 full-scale row, which stands in signoff/pending.
 
@@ -91,10 +92,10 @@ Other jobs are:
 
 | Command | Job |
 |---------|-----|
-| `make layout` | the core's GDS in build/layout and doc/layout.png |
+| `make layout` | the core's and the bias's GDS in build/layout and doc/layout.png of the two side by side |
 | `make unit` | one unit at the corners that bound the common-mode window |
 | `make crossings` | every bench at the crossings of supply, temperature and process |
-| `make rc` | the gain, bandwidth and function benches at tt, fast and ff_res_wcs with the core extracted with wire resistance and with capacitance only, compared in build/rc/record.txt; not run by CI |
+| `make rc` | the gain, bandwidth and function benches at tt, fast and ff_res_wcs with the core and the bias extracted with wire resistance and with capacitance only, compared in build/rc/record.txt; not run by CI |
 | `make signoff` | the whole sign-off of signoff/bobpga.toml |
 | `make model-params model-sweep` | model parameters at tt, then the model's two-tone sweep of every code pair |
 | `make datasheet` | the datasheet's curves at tt and doc/*.png; needs python3-matplotlib and python3-numpy from the distribution |
@@ -118,8 +119,8 @@ starts each code pair from clamps predicted by four reference operating points
 | netlist/ | one subcircuit a file: gm_unit, gm_array, cmfb, bias, core, bobpga |
 | bench/ | ngspice decks, one a row, the unit, bias and cmfb block benches, the gain bench (gain.py with gain_ref.sp and gain.sp), the model bench (model.py, model_char.sp, model_gain.sv, model_sweep.sv) and the runs that both share (spicerun.py) |
 | model/ | bobpga.sv, the real-number model |
-| layout/ | klayout.db script of the core |
-| signoff/ | configurations (whole amplifier, drawn core, crossing corners), the locked limits and the list of open items |
+| layout/ | klayout.db scripts of the core and the bias, and their floor plan for the picture |
+| signoff/ | configurations (whole amplifier, drawn core, drawn bias, crossing corners), the locked limits and the list of open items |
 | crossings/ | the crossing corners, which signoff/crossings.toml includes too, and a configuration with every bench, for `make crossings` |
 | tools/ | junction geometry of the MOS lines, checked by `make tests`, and the configuration copies and record of `make rc` |
 | tests/ | stand-ins with known answers and their runner, the model's testbench, the gain and model benches' cases, the rc record's cases and the planted faults |
