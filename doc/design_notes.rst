@@ -661,6 +661,107 @@ on the nominal slow corner and on mismatch samples 3, 7, 11, 19 and 28 (the form
 deck run on the same extraction; it prints six digits). The amplifier's pole lies
 above 20 MHz, so the DC gain is the gain in band.
 
+2.19 Wire resistance of the one-row core
+----------------------------------------
+
+The first drawn core was one row of sixteen unit slots, 656.8 um long. vdd and vss
+were Metal4 buses 0.6 um wide and 520 to 585 um long, each fed from its pin at the
+left end, and each unit reached each rail through one via3. By hand vss rose 4 to 26
+mV along the row at 7/7. The tails' gates are referred to the bias, so each unit's
+tail current followed its local rail. The sign-off extraction holds capacitance only,
+so no run saw this. ``make rc`` (below) on that core read the gain error at tt 0.259
+dB against 0.149 dB with capacitance only, the bandwidth at 7/1 at ff with wcs
+resistors 18.74 MHz against 20.46 MHz, and the output common mode no longer settled
+after a code step (1000 us at tt and fast).
+
+The core is now drawn in two rows of nine slots around a channel of Metal4 buses
+(datasheet, section 6). The upper row is mirrored, so both rows turn their loads and
+outputs to the channel, and the output buses sit in the middle of it. The upper row
+stands two lane pitches to the right of the lower one, so that no lane of one row
+meets a lane of the other in the channel. The G1 inputs have a bus across each row at
+the upper end of their lanes, joined left of the array, because lanes to the channel
+would run beside the outputs through the cascode and load rows. The rails are
+TopMetal1 straps 4 um wide over the channels of the tails (vss) and of the loads and
+bleeders (vdd) of each row. Each unit rises to them through 5 (vss), 7 and 8 (vdd) via
+stacks from its Metal2 rail tracks, and TopMetal2 spines 6 um wide join the straps at
+both ends of the array, with a pin on each spine. ``layout/core.py`` reads the devices
+of the unit and the cmfb from their netlists.
+
+The drop by hand uses the kit's Magic coefficients: TopMetal1 18 and TopMetal2 11
+mohm/sq, Metal2 to Metal5 88 mohm/sq, Metal1 110 mohm/sq, 9 ohm a via1 to via4,
+2.2 ohm a TopVia1 and 1.1 ohm a TopVia2. At 7/7 and tt a unit draws 57.4 uA from
+vss (two tails of 28.6 uA and the canceller's) and 57 uA into vdd (loads 2 x 20 uA,
+bleeders 2 x 5.5 uA, injectors 2 x 3 uA), and a row of seven units 0.40 mA. The
+following table gives the drop from a pin to the tail sources of the centre unit,
+where a strap fed from both ends drops most.
+
+==========================================================  ==========  ==========
+Piece                                                       both ends   one end
+==========================================================  ==========  ==========
+TopMetal2 spine, 6 um wide, 76 um from the pin to a strap   0.03 mV     0.06 mV
+TopVia2, 6 cuts where the strap meets the spine             0.04 mV     0.07 mV
+TopMetal1 strap, 4 um wide, 332 um, 0.40 mA spread along    0.07 mV     0.30 mV
+5 stacks of via2, via3, via4 and TopVia1 (29.2 ohm each)    0.34 mV     0.34 mV
+Metal2 rail track, at most 4 um to a stack                  0.03 mV     0.03 mV
+via1 and Metal1 stub of a tail's middle source strip        0.14 mV     0.14 mV
+sum                                                         0.65 mV     0.94 mV
+==========================================================  ==========  ==========
+
+The loads' side is lower (0.35 mV both ends): the load track has 8 stacks for the
+loads' 40 uA. The cmfb takes its 35 uA of vss from the right-hand spine through a
+Metal4 bus 0.6 um wide and 51 um long (at most 0.26 mV), a stack of 9 via4, 4
+TopVia1 and 3 TopVia2 cuts (0.07 mV) and its own Metal3 lane, 15 um from the bus to
+the track of its vcp sink (0.22 mV), about 0.6 mV in all. Every drop is below the 2 mV
+allowed.
+
+Moving the output buses from one long row into the channel did not by itself cut the
+output capacitance. The wiring capacitance of each output node (outp with fbn, outn
+with fbp, from ``signoff extract signoff/core.toml core``) was 174 and 188 fF on the
+one-row core, 190 and 200 fF with every lane run to the channel, where the G1 input
+lanes passed 1.8 um from the output lanes for 37 um in every unit, and 180 and 190 fF
+with the input buses across the rows. The bandwidth at 7/1 is 23.9 MHz at fast and
+20.35 MHz at ff with wcs resistors (``signoff sim signoff/bobpga.toml bandwidth
+--corner fast``, ``signoff sim crossings/bobpga.toml bandwidth --corner ff_res_wcs``),
+against 24.0 and 20.46 MHz on the one-row core.
+
+``make rc`` runs the gain, bandwidth and function benches at tt, fast and ff with wcs
+resistors twice on the same GDS files: once as signed off, with capacitance only,
+and once on copies of the configurations in which the core and the bias are
+extracted with wire resistance (9361 resistors in the core) and signoff's time-outs
+are three times longer. Its record (``build/rc/record.txt``, written by
+``tools/rc_record.py``) on this revision is in the following table. It took 43.4
+minutes and 130 CPU-minutes with three runs at once, the function bench with
+resistance 32 to 45 minutes of it. Every row holds with wire resistance, the worst
+gain error moves by 0.012 dB (at most 0.05 allowed) and the bandwidth by 1.7 % (at
+most 5 %), and the record ends PASS. The function bench prints t_out once for each
+window whose common mode crosses 15 mV, 8 times with capacitance only at tt and 9
+times with resistance, so those values are listed apart and not paired.
+
+==========================================  ==========  ========  ========  =======
+Row                                         Corner      c         rc        change
+==========================================  ==========  ========  ========  =======
+gain error, 49 pairs (dB)                   tt          0.1487    0.1607    +0.012
+gain error, 49 pairs (dB)                   fast        0.0536    0.0646    +0.011
+gain error, 49 pairs (dB)                   ff res wcs  0.0865    0.0949    +0.008
+bandwidth at 7/1 (MHz)                      tt          27.45     26.99     -1.7 %
+bandwidth at 7/1 (MHz)                      fast        23.89     23.57     -1.4 %
+bandwidth at 7/1 (MHz)                      ff res wcs  20.36     20.10     -1.2 %
+function gain error (dB)                    tt          0.1889    0.1956    +0.007
+function gain error (dB)                    fast        0.0986    0.1049    +0.006
+function gain error (dB)                    ff res wcs  0.1334    0.1366    +0.003
+common-mode settling after a step (us)      tt          0.550     0.608     +11 %
+common-mode settling after a step (us)      fast        0.519     0.567     +9 %
+==========================================  ==========  ========  ========  =======
+
+The same target on the one-row core, with the core alone extracted with resistance
+and the bias as a schematic, had moved the gain error by up to 0.120 dB and the
+bandwidth by up to 10.9 %, missed 20 MHz at ff with wcs resistors (18.74 MHz), and
+the output common mode had not settled after a code step (90 mV off vocm at the end
+of the run at tt).
+
+The bandwidth at ff with wcs resistors keeps only 0.5 % above its row with wire
+resistance, as it does with capacitance only (section 2.15).
+
 3. Open budgets
 ===============
 
@@ -968,8 +1069,9 @@ the mirror row has ntaps between its device groups.
 ``signoff/bobpga.toml`` and both crossing configurations now simulate the extracted
 bias as well as the extracted core. Four benches were run with it (``signoff sim
 signoff/bobpga.toml BENCH --corner CORNER``) and with a copy of that configuration
-without the bias's layout, so that the bias stays a schematic. The following table
-compares them.
+without the bias's layout, so that the bias stays a schematic, both on the one-row
+core of section 2.19 and with 30 fF of estimated wiring on each bias line. The
+following table compares them.
 
 =====================================  ======  =========  ==========
 Figure                                 Corner  Extracted  Schematic

@@ -227,8 +227,8 @@ on the same revision: ``.ci/run`` on a clean clone with an empty HOME, the IM3 b
 at slow over 30 mismatch samples, the gain and bandwidth benches with the core
 extracted with wire resistance, and stress benches on output amplitude and on the
 input and reference common mode. The table below gives the circuit cases of that
-review. Cases 20 (wire resistance of the core), 21 and 22 (the model) and the model's
-part of case 19 stand in signoff/pending. Status is the last result on the extracted
+review. Cases 21 and 22 (the model) and the model's part of case 19 stand in
+signoff/pending. Status is the last result on the extracted
 core, from ``signoff run signoff/bobpga.toml`` and ``signoff run
 signoff/crossings.toml`` of this revision unless it names another run.
 
@@ -287,6 +287,24 @@ signoff/crossings.toml`` of this revision unless it names another run.
        is bounded by the tail current over the output capacitance (section 2.15).
      - project row ``full_scale`` (at least 280 mVpp at 7/1 and 1/1, every corner)
      - missed, 244 mVpp at slow and 245 to 302 mVpp at the crossings; in signoff/pending
+   * - 20
+     - vdd and vss were Metal4 buses 0.6 um wide and 520 to 585 um long, fed from one
+       end, with one via3 a unit. By hand vss rose 4 to 26 mV along the row at 7/7,
+       and each unit's tail follows its local rail. With the core extracted with wire
+       resistance the gain error at tt read 0.259 dB (0.149 dB with capacitance only),
+       the bandwidth at ff with wcs resistors 18.74 MHz, and the output common mode
+       never settled after a code step.
+     - row fails with wire resistance
+     - The core is redrawn in two rows around a bus channel, common-centroid in both
+       directions, with TopMetal1 straps over the tails and the loads, TopMetal2
+       spines at both ends and 5 to 8 via stacks a unit to each strap. The worst drop
+       by hand is 0.65 mV from both ends, 0.94 mV from one (Design notes, section
+       2.19).
+     - ``make rc``, outside CI: gain, bandwidth and function benches at tt, fast and
+       ff with wcs resistors with the core and the bias extracted with and without
+       wire resistance
+     - met, every row holds with wire resistance; gain error moves by at most 0.012
+       dB, bandwidth by at most 1.7 % (20.10 MHz at ff with wcs resistors)
    * - 23
      - vocm = 0.78 V, inside the stated window, gave -1.08 dB at 7/1 at ff, 85 C,
        1.08 V, and the nominal 0.72 V was outside the window at ss with bcs

@@ -134,6 +134,15 @@ def case_missing_figure():
     return refused(runs, "figure gain_db_a1_b1 is missing in the rc run")
 
 
+def case_unpaired_figure():
+    runs = known_runs()
+    runs["rc-gain-fast"]["figures"] = runs["rc-gain-fast"]["figures"] + [("t_out", 1e-6), ("t_out", 2e-6)]
+    runs["c-gain-fast"]["figures"] = runs["c-gain-fast"]["figures"] + [("t_out", 1e-6)]
+    text, passed, _, problems = record(runs)
+    listed = "gain at fast: t_out, 1 values in c and 2 in rc" in text
+    return passed and listed, f"passed {passed}, listed {listed}, problems {problems[:1]}"
+
+
 def case_missing_row_value():
     runs = known_runs()
     runs["rc-bandwidth-tt"]["csv"] = False
@@ -310,7 +319,7 @@ def case_config_project():
     return not wrong, "; ".join(wrong) or "the core and the bias get rc in both configurations"
 
 
-CASES = [case_known, case_missing_figure, case_missing_row_value, case_missing_row, case_missing_exit,
+CASES = [case_known, case_missing_figure, case_unpaired_figure, case_missing_row_value, case_missing_row, case_missing_exit,
          case_failed_run, case_missed_row, case_garbled_line, case_no_wire_resistors, case_wire_resistors_in_c,
          case_bandwidth_5_1_tt, case_bandwidth_5_1_fast, case_bandwidth_5_1_up, case_bandwidth_4_9_tt,
          case_bandwidth_4_9_fast, case_gain_0_051_tt, case_gain_0_051_fast, case_gain_0_049_tt,

@@ -153,8 +153,11 @@ def percent(old, new):
     return (new - old) / abs(old) * 100 if old else math.nan
 
 
-def figure_lines(pairs, problems):
-    """Table lines of every figure, c against rc, one a printed value."""
+def figure_lines(pairs, problems, unpaired):
+    """Table lines of every figure, c against rc, one a printed value. A figure that
+    a bench prints once for each event it meets (the function bench's t_out, for each
+    window whose common mode crosses 15 mV) can be printed a different number of
+    times in the two runs. Its values are listed apart, unpaired."""
     lines = []
     for (bench, corner), (c, rc) in pairs.items():
         for name in list(dict.fromkeys([*c.figures, *rc.figures])):
@@ -164,7 +167,7 @@ def figure_lines(pairs, problems):
                 problems.append(f"{bench} at {corner}: figure {name} is missing in the {side} run")
                 continue
             if len(old) != len(new):
-                problems.append(f"{bench} at {corner}: figure {name} printed {len(old)} times in c and {len(new)} in rc, so its values cannot be paired")
+                unpaired.append((bench, corner, name, len(old), len(new)))
                 continue
             for index, (a, b) in enumerate(zip(old, new), 1):
                 label = name if len(old) == 1 else f"{name} ({index})"
@@ -251,19 +254,23 @@ def table(heads, lines):
 
 def compare(folder, benches, corners):
     """(record text, passed, judgements, problems)."""
-    problems, pairs = [], {}
+    problems, pairs, unpaired = [], {}, []
     for bench in benches:
         for corner in corners:
             pairs[(bench, corner)] = tuple(read_run(folder, variant, bench, corner, problems) for variant in VARIANTS)
-    figures = figure_lines(pairs, problems)
+    figures = figure_lines(pairs, problems, unpaired)
     rows = row_lines(pairs, problems)
     verdicts = judgements(rows, pairs)
 
-    text = ["Core extracted with wire resistance (rc) against capacitance only (c)", ""]
+    text = ["Drawn blocks extracted with wire resistance (rc) against capacitance only (c)", ""]
     text.append("Every figure that the benches printed, c against rc:")
     text.append("")
     text += table(["Bench", "Corner", "Figure", "c", "rc", "Change", "Change %"],
                   [(bench, corner, name, number(a), number(b), *change(a, b)) for bench, corner, name, a, b in figures])
+    if unpaired:
+        text += ["", "Figures printed a different number of times in the two runs, not paired:", ""]
+        text += [f"{bench} at {corner}: {name}, {old} values in c and {new} in rc"
+                 for bench, corner, name, old, new in unpaired]
     text += ["", "Rows of the benches, c against rc, with the status of the rc run:", ""]
     text += table(["Row", "Corner", "c", "rc", "Change", "Change %", "Status (rc)"],
                   [(name, corner, number(a), number(b), *change(a, b), status) for name, corner, a, b, status in rows])
