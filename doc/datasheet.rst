@@ -108,28 +108,28 @@ blocks estimated from their floor plan (section 6).
 ===========================================  ======  =======  =======  =======  =======
 Parameter                                    Limit   Min      Typ      Max      Unit
 ===========================================  ======  =======  =======  =======  =======
-gain error at 49 code pairs, DC              +-0.5   0.053    0.149    0.149    dB
+gain error at 49 code pairs, DC              +-0.5   0.054    0.149    0.149    dB
 gain error through power-up and code         +-0.5   0.099    0.189    0.189    dB
 changes, 1 MHz (function bench)
--3 dB bandwidth at 7/1                       >= 20   24.0     27.6     29.8     MHz
+-3 dB bandwidth at 7/1                       >= 20   23.9     27.4     29.6     MHz
 IM3 at 7/1, 9 and 11 MHz, 200 mVpp out       <= -40  -47.9    -47.9    -46.9    dBc
 input noise at 1 MHz, 7/1                    <= 30   9.7      10.4     10.7     nV/rtHz
-offset sigma at 7/1, 30 samples              <= 4    2.76     2.79     2.79     mV
+offset sigma at 7/1, 30 samples              <= 4    2.36     2.37     2.37     mV
 power at 7/7, tt only                        <= 1.1           1.071             mW
-common-mode loop phase margin                >= 45   85.2     100.6    105.8    deg
-G2 loop phase margin                         >= 45   72.0     72.3     72.9     deg
-start-up after supply ramp and pd release    <= 5    1.73     2.27     3.69     us
-common-mode settling after a code step       <= 1    0.51     0.54     0.68     us
-model against transistors, 49 pairs          +-0.2   -0.0015  -0.0015  -0.0002  dB
+common-mode loop phase margin                >= 45   84.6     100.6    105.8    deg
+G2 loop phase margin                         >= 45   71.9     72.3     72.8     deg
+start-up after supply ramp and pd release    <= 5    1.74     2.29     3.77     us
+common-mode settling after a code step       <= 1    0.52     0.55     0.68     us
+model against transistors, 49 pairs          +-0.2   -0.0017  -0.0017  -0.0002  dB
 output conductance, code-1 G2 load           <= 2    0.58     1.65     1.65     % of gm
-IM3 at 7/1 over 30 mismatch samples, slow    <= -40  -48.3             -44.2    dBc
+IM3 at 7/1 over 30 mismatch samples, slow    <= -40  -47.9             -44.1    dBc
 ===========================================  ======  =======  =======  =======  =======
 
 The gain is the slope of the differential output between two operating points, the
 input 0.25 mV times b / a either side of vocm at the output. It is the DC gain, and
 within 0.0002 dB of the gain at 100 kHz at every code pair (design notes, section
 2.18). The gain spread under mismatch is held at slow, as the specification sets it, over 30
-samples at each of the 49 code pairs. The worst sigma is 0.078 dB, against 0.133 dB
+samples at each of the 49 code pairs. The worst sigma is 0.076 dB, against 0.133 dB
 (a 3-sigma spread of 0.4 dB). The stretch row of IM3, -46 dBc, is met at the three
 corners. The common-mode settling and
 the output conductance are rows of the project: the ADC samples within 1 us of a gain
@@ -138,16 +138,16 @@ change, and an output conductance of 2 % of the load's gm moves the gain by 0.17
 The next table gives the same rows at the five corners where supply, temperature and
 process cross: ss and ff at 85 C and 1.08 V, ff at -40 C and 1.08 V, and the two
 corners with resistors opposite to the transistors. They are from ``signoff run
-signoff/crossings.toml`` in ``.ci/run``, on the same extracted core.
+signoff/crossings.toml`` in ``.ci/run``, on the same extracted core and bias.
 
 =======================================  ======  =======  =======  ====
 Parameter                                Limit   Min      Max      Unit
 =======================================  ======  =======  =======  ====
-gain error at 49 code pairs, DC          +-0.5   -0.346   0.193    dB
-gain error through the function bench    +-0.5   -0.314   0.247    dB
--3 dB bandwidth at 7/1                   >= 20   20.5     36.5     MHz
-IM3 at 7/1 (stretch -46)                 <= -40  -49.3    -45.3    dBc
-common-mode settling after a code step   <= 1    0.53     0.68     us
+gain error at 49 code pairs, DC          +-0.5   -0.343   0.194    dB
+gain error through the function bench    +-0.5   -0.311   0.248    dB
+-3 dB bandwidth at 7/1                   >= 20   20.4     36.3     MHz
+IM3 at 7/1 (stretch -46)                 <= -40  -49.4    -45.3    dBc
+common-mode settling after a code step   <= 1    0.53     0.67     us
 =======================================  ======  =======  =======  ====
 
 4.2 Figures for integration
@@ -185,17 +185,18 @@ from ``bench/fullscale.sp``, which raises a 1 MHz sine in 1 dB steps at each cod
 interpolates the crossing. The following table gives it at the codes where G2 (7/1),
 both arrays (1/1) and G1 (1/7) set it, with the input amplitude there. The three
 sign-off corners are from ``signoff run signoff/bobpga.toml`` and the range over the
-five crossings from ``signoff run signoff/crossings.toml``, on the extracted core.
+five crossings from ``signoff run signoff/crossings.toml``, on the extracted core and
+bias.
 
 ==========================  =======  =======  =======  ===============  =====
 Figure                      tt       slow     fast     crossings        Unit
 ==========================  =======  =======  =======  ===============  =====
-full scale at 7/1           252      244      287      245 to 302       mVpp
-input at full scale, 7/1    34.5     33.6     39.5     34.1 to 43.6     mVpp
-full scale at 1/1           374      356      337      319 to 381       mVpp
-input at full scale, 1/1    376      355      344      331 to 389       mVpp
-full scale at 1/7           29.3     26.7     30.3     27.0 to 30.4     mVpp
-input at full scale, 1/7    211      192      218      194 to 220       mVpp
+full scale at 7/1           253      244      287      245 to 301       mVpp
+input at full scale, 7/1    34.6     33.5     39.5     34.1 to 43.5     mVpp
+full scale at 1/1           371      356      337      319 to 378       mVpp
+input at full scale, 1/1    373      355      344      331 to 386       mVpp
+full scale at 1/7           29.2     26.6     30.2     27.0 to 30.3     mVpp
+input at full scale, 1/7    210      191      217      194 to 219       mVpp
 ==========================  =======  =======  =======  ===============  =====
 
 Full scale misses the project's 280 mVpp row at 7/1 (Design notes, section 2.15),
@@ -214,9 +215,9 @@ before it.
 Figure                              tt       slow     fast     crossings        Unit
 ==================================  =======  =======  =======  ===============  ====
 lowest output (at least 0.15)       0.406    0.275    0.486    0.259 to 0.482   V
-vdd less highest output (at least   0.190    0.144    0.253    0.144 to 0.215   V
+vdd less highest output (at least   0.189    0.144    0.253    0.144 to 0.215   V
 0.1)
-gain error 1 us after the burst     -0.0004  -0.0014  0.0000   -0.0036 to       dB
+gain error 1 us after the burst     -0.0004  -0.0015  0.0000   -0.0036 to       dB
 (within 0.1)                                                 0.0001
 ==================================  =======  =======  =======  ===============  ====
 

@@ -782,18 +782,20 @@ of the specification.
 - vbn and vcas can source only their own bias currents, 12.5 uA and 6.25 uA, against
   the 20 uA of the plan. The charge caps of each unit now supply most of the gate
   charge on a code step.
-- IM3 at 7/1 is -47.3 to -48.3 dBc at the three sign-off corners and -45.5 to -49.4
+- IM3 at 7/1 is -46.9 to -47.9 dBc at the three sign-off corners and -45.3 to -49.4
   dBc at the crossings on the extracted core. The -46 dBc stretch row is missed at ff
-  with wcs resistors only. Over 30 mismatch samples at slow IM3 is -42.6 to -48.5 dBc
+  with wcs resistors only. Over 30 mismatch samples at slow IM3 is -44.1 to -47.9 dBc
   (``signoff run signoff/bobpga.toml``).
 - Full scale misses its 280 mVpp row at most corners (section 2.15), and the
-  bandwidth at ff with wcs resistors is 20.4 MHz, 2 % above its row.
+  bandwidth at ff with wcs resistors is 20.36 MHz, 1.8 % above its row (20.10 MHz
+  with wire resistance, section 2.19).
 - The gain operating points were the cost of CI, about 560 Newton iterations of gmin
   stepping at each of the 49 code pairs of every gain run (section 2.11), and two
   clean-clone runs of ``.ci/run`` took 197 and 235 CPU-minutes. The gain bench now
   starts each pair from clamps (section 2.18), and two clean-clone runs of ``.ci/run``
-  on this circuit took 138.3 and 144.5 CPU-minutes, 23.6 and 25.6 minutes on 8 cores
-  (README).
+  on the one-row core took 138.3 and 144.5 CPU-minutes, 23.6 and 25.6 minutes on 8
+  cores. With the two-row core and the drawn bias, whose extraction every bench now
+  simulates, a clean-clone run took 168.9 CPU-minutes and 26.9 minutes (README).
 - The stack margins at ff 85 C and 1.08 V and at ff with wcs resistors are 0.000 to
   0.012 V at the 50 mV peak (section 2.14), with no room left to spare, so the
   window at 85 C and 1.08 V ends 20 mV above vocm (section 2.16).
@@ -804,25 +806,25 @@ of the specification.
 ``signoff run signoff/crossings.toml`` holds the function, gain and bandwidth rows,
 the settling after a code step, IM3, full scale, the overload rows and the gain at
 the edges of the common-mode window at five corners that the three sign-off corners
-leave out, on the extracted core, and CI runs it. Its run on the unit of section 2.18
-(idle pair and canceller sources held at vdd) with vocm at 0.69 V gave the following
-figures.
+leave out, on the extracted core and bias, and CI runs it. Its run in ``.ci/run`` on the
+two-row core of section 2.19 and the drawn bias of section 6, with vocm at 0.69 V,
+gave the following figures.
 
 ==========================  ==========  ==========  ==========  ==========  ==========
 Figure                      ss, 85 C    ff, 85 C    ff, -40 C   ss, -40 C   ff, 85 C
                             1.08 V      1.08 V      1.08 V      1.08 V      1.32 V
                             wcs         bcs         bcs         bcs         wcs
 ==========================  ==========  ==========  ==========  ==========  ==========
-function (dB)               -0.298      -0.314      0.247       0.061       0.134
-gain (dB)                   -0.311      -0.346      0.193       -0.002      0.087
-bandwidth (MHz)             25.7        24.8        30.8        36.5        20.5
-cm step settling (us)       0.68        0.53        0.56        0.61        0.67
-IM3 (dBc)                   -49.3       -47.5       -47.6       -46.5       -45.3
-full scale (mVpp)           252         302         251         245         257
-overload recovery (dB)      -0.0036     0.0001      -0.0005     -0.0015     0.0001
-lowest output (V)           0.349       0.450       0.388       0.259       0.482
+function (dB)               -0.297      -0.311      0.248       0.063       0.133
+gain (dB)                   -0.309      -0.343      0.194       0.003       0.087
+bandwidth (MHz)             25.5        24.7        30.6        36.3        20.4
+cm step settling (us)       0.67        0.53        0.56        0.61        0.66
+IM3 (dBc)                   -49.4       -47.3       -47.5       -46.5       -45.3
+full scale (mVpp)           252         301         250         245         257
+overload recovery (dB)      -0.0036     0.0001      -0.0005     -0.0014     0.0001
+lowest output (V)           0.350       0.450       0.389       0.259       0.482
 vdd less highest output (V) 0.197       0.203       0.144       0.167       0.215
-window gain error (dB)      -0.444      -0.479      0.249       -0.283      0.099
+window gain error (dB)      -0.441      -0.475      0.250       -0.276      0.099
 ==========================  ==========  ==========  ==========  ==========  ==========
 
 Full scale misses its 280 mVpp row at four of the five corners (section 2.15) and
@@ -830,7 +832,7 @@ stands in signoff/pending. The stretch row of IM3 is missed at ff with wcs resis
 only.
 
 ``make crossings`` runs every bench at the same corners, without mismatch. Its run on
-the unit of section 2.18 and the bias as they now stand met every row of the
+the unit of section 2.18 and the one-row core, with the bias as a schematic, met every row of the
 specification at all five corners except power at ss, -40 C with bcs resistors
 (1.150 mW, where the tails carry 34.6 uA; the specification states power at typical
 only), and missed the stretch row of IM3 at ff with wcs resistors (-45.3 dBc). The
@@ -915,7 +917,10 @@ start-up device off        startup (us)                1000      1000      2.35
 On the unit of section 2.18, the clean-clone run of ``.ci/run`` read 0.511, -0.311
 and 0.697 dB of gain, 7.17, 5.03 and 9.42 % of output conductance, and 1000, 1000 and
 2.28 us of start-up under the same faults at tt, slow and fast, so each is still
-caught.
+caught. On the two-row core with the drawn bias, where both faults now patch what is
+drawn (the cascodes of the upper row's code-1 G1 unit, and the start-up device in
+netlist/bias.sp, which the bias's layout now draws), the clean-clone run read 0.511, -0.310 and 0.697 dB,
+7.17, 5.02 and 9.42 %, and 1000, 1000 and 2.61 us.
 
 At slow the shorted cascodes lower the gain at odd a by less than the row allows,
 because the slow pair's own output conductance is lower. At fast, 85 C, the bias

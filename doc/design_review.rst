@@ -264,8 +264,9 @@ signoff/crossings.toml`` of this revision unless it names another run.
        2.18).
      - ``tests/test_gain_bench.py`` in ``make tests``; clean-clone CI, which prints
        its CPU time
-     - met, ``.ci/run`` on two clean clones: 138.3 and 144.5 CPU-minutes, 23.6 and
-       25.6 minutes on 8 cores, against 200 CPU-minutes and 30 minutes
+     - met, ``.ci/run`` on a clean clone of the two-row core with the drawn bias:
+       168.9 CPU-minutes and 26.9 minutes on 8 cores, against 200 CPU-minutes and 30
+       minutes (138.3 and 144.5 CPU-minutes on the one-row core)
    * - 18
      - IM3 at 7/1 and slow over 30 mismatch samples read -42.7 to -36.2 dBc, 6 samples
        above -40 dBc. The one G2 unit carried the signal current and G1's offset
@@ -276,7 +277,7 @@ signoff/crossings.toml`` of this revision unless it names another run.
        2.14).
      - project row ``im3_mismatch`` (30 samples at slow, every sample at most -40
        dBc); IM3 row at the crossings
-     - met, -48.3 to -44.2 dBc over the 30 samples; -45.3 to -49.3 dBc at the crossings
+     - met, -47.9 to -44.1 dBc over the 30 samples; -45.3 to -49.4 dBc at the crossings
    * - 19
      - The linear range ended just past the IM3 test level. No full scale was stated,
        and at 1/7 the output is limited by G1 whatever the input.
@@ -286,7 +287,7 @@ signoff/crossings.toml`` of this revision unless it names another run.
        with the tail current (section 2.14), but full scale times the 7/1 bandwidth
        is bounded by the tail current over the output capacitance (section 2.15).
      - project row ``full_scale`` (at least 280 mVpp at 7/1 and 1/1, every corner)
-     - missed, 244 mVpp at slow and 245 to 302 mVpp at the crossings; in signoff/pending
+     - missed, 244 mVpp at slow and 245 to 301 mVpp at the crossings; in signoff/pending
    * - 20
      - vdd and vss were Metal4 buses 0.6 um wide and 520 to 585 um long, fed from one
        end, with one via3 a unit. By hand vss rose 4 to 26 mV along the row at 7/7,

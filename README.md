@@ -47,31 +47,36 @@ full-scale row, which stands in signoff/pending.
 
 | Row | Limit | tt | slow | fast | Status |
 |-----|-------|----|------|------|--------|
-| function, gain error through power-up and code changes (dB) | +-0.5 | 0.189 | 0.152 | 0.099 | met |
-| gain error, 49 code pairs, from two operating points each (dB) | +-0.5 | 0.149 | 0.097 | 0.053 | met |
-| gain sigma under mismatch, worst code pair, 30 samples (dB) | 0.133 | | 0.078 | | met |
-| bandwidth at 7/1 (MHz) | >= 20 | 27.6 | 29.8 | 24.0 | met |
-| IM3 at 7/1, 9 and 11 MHz, 200 mVpp (dBc) | <= -40 | -47.9 | -46.9 | -47.1 | met |
-| IM3, stretch (dBc) | <= -46 | -47.9 | -46.9 | -47.1 | met |
+| function, gain error through power-up and code changes (dB) | +-0.5 | 0.189 | 0.153 | 0.099 | met |
+| gain error, 49 code pairs, from two operating points each (dB) | +-0.5 | 0.149 | 0.098 | 0.054 | met |
+| gain sigma under mismatch, worst code pair, 30 samples (dB) | 0.133 | | 0.076 | | met |
+| bandwidth at 7/1 (MHz) | >= 20 | 27.4 | 29.6 | 23.9 | met |
+| IM3 at 7/1, 9 and 11 MHz, 200 mVpp (dBc) | <= -40 | -47.9 | -46.9 | -46.9 | met |
+| IM3, stretch (dBc) | <= -46 | -47.9 | -46.9 | -46.9 | met |
 | input noise at 1 MHz, 7/1 (nV/rtHz) | <= 30 | 10.4 | 9.7 | 10.7 | met |
-| offset sigma at 7/1, 30 samples (mV) | <= 4 | 2.79 | 2.76 | 2.78 | met |
+| offset sigma at 7/1, 30 samples (mV) | <= 4 | 2.37 | 2.36 | 2.37 | met |
 | power at 7/7 (mW) | <= 1.1 | 1.071 | | | met |
-| common-mode loop phase margin (deg) | >= 45 | 100.6 | 105.8 | 85.2 | met |
-| G2 loop phase margin (deg) | >= 45 | 72.3 | 72.0 | 72.9 | met |
-| start-up after supply ramp and pd release (us) | <= 5 | 2.27 | 3.69 | 1.73 | met |
-| model against transistors, 49 code pairs (dB) | +-0.2 | -0.0015 | -0.0002 | -0.0012 | met |
-| common-mode settling after a code step, project row (us) | <= 1 | 0.54 | 0.68 | 0.51 | met |
-| output conductance with the code-1 G2 load, project row (%) | <= 2 | 1.65 | 1.14 | 0.58 | met |
-| IM3 at slow, every one of 30 mismatch samples, project row (dBc) | <= -40 | | -44.2 | | met |
+| common-mode loop phase margin (deg) | >= 45 | 100.6 | 105.8 | 84.6 | met |
+| G2 loop phase margin (deg) | >= 45 | 72.3 | 71.9 | 72.8 | met |
+| start-up after supply ramp and pd release (us) | <= 5 | 2.29 | 3.77 | 1.74 | met |
+| model against transistors, 49 code pairs (dB) | +-0.2 | -0.0017 | -0.0002 | -0.0011 | met |
+| common-mode settling after a code step, project row (us) | <= 1 | 0.55 | 0.68 | 0.52 | met |
+| output conductance with the code-1 G2 load, project row (%) | <= 2 | 1.65 | 1.15 | 0.58 | met |
+| IM3 at slow, every one of 30 mismatch samples, project row (dBc) | <= -40 | | -44.1 | | met |
 | full scale at -40 dB THD, 1 MHz, lower of 7/1 and 1/1, project row (mVpp) | >= 280 | 252 | 244 | 287 | missed, pending |
-| gain 1 us after a 3x full-scale overload, project row (dB) | +-0.1 | -0.0004 | -0.0014 | 0.0000 | met |
+| gain 1 us after a 3x full-scale overload, project row (dB) | +-0.1 | -0.0004 | -0.0015 | 0.0000 | met |
 | gain at the edges of the vocm window and input range, project row (dB) | +-0.5 | 0.173 | 0.156 | 0.066 | met |
 
 The stretch row of IM3 is met at tt, slow and fast (-46.9 dBc worst) and missed only at
 ff, 85 C, 1.32 V with wcs resistors (-45.3 dBc). `signoff run signoff/core.toml`
-ended SIGNOFF PASS (DRC, LVS, the drawn core's bandwidth and the layout fault), and
-`signoff run signoff/crossings.toml` met every row at the five crossing corners except
-full scale (245 to 302 mVpp).
+ended SIGNOFF PASS (DRC, LVS, the drawn core's bandwidth and the layout fault), as did
+`signoff run signoff/bias.toml` (DRC, LVS and the current of a unit tail on the drawn
+bias, 28.6 uA at tt), and `signoff run signoff/crossings.toml` met every row at the
+five crossing corners except full scale (245 to 301 mVpp). With the core and the
+bias extracted with wire resistance (`make rc`, outside CI) every row of the gain,
+bandwidth and function benches holds at tt, fast and ff with wcs resistors, the
+gain error moving by at most 0.012 dB and the bandwidth by at most 1.7 % (Design
+notes, section 2.19).
 
 ## 3. Use
 
@@ -100,17 +105,17 @@ Other jobs are:
 | `make model-params model-sweep` | model parameters at tt, then the model's two-tone sweep of every code pair |
 | `make datasheet` | the datasheet's curves at tt and doc/*.png; needs python3-matplotlib and python3-numpy from the distribution |
 
-`.ci/run` runs the tests, then the three configurations one after another on every
-core. It was run twice on clean clones of this circuit with an empty HOME, on 8
-cores, the second time on this revision, and ended with exit 0 and the same figures
-both times. The first run took 23.6 minutes of wall time and 138.3 CPU-minutes in
-all, the second 25.6 minutes and 144.5 CPU-minutes (114.1, 1.1 and 26.9 CPU-minutes
-for signoff/bobpga.toml, signoff/core.toml and signoff/crossings.toml, the rest for
-`make tests` and `make layout`). On 2 cores the same work needs at least 73 minutes
-(its CPU time over two); that was not run. Two runs on earlier revisions took 197 and
-235 CPU-minutes, most of it in the gain bench's operating points; the gain bench now
-starts each code pair from clamps predicted by four reference operating points
-(Design notes, section 2.18).
+`.ci/run` runs the tests, then the four configurations one after another on every
+core. It was run on a clean clone of this circuit with an empty HOME, on 8 cores, and
+ended with exit 0. It took 26.9 minutes of wall time and 168.9 CPU-minutes in all
+(0.5, 133.0, 1.1 and 30.9 CPU-minutes for signoff/bias.toml, signoff/bobpga.toml,
+signoff/core.toml and signoff/crossings.toml, the rest for `make tests` and `make
+layout`). On 2 cores the same work needs at least 85 minutes (its CPU time over two);
+that was not run. Two runs on the one-row core, with the bias as a schematic, took
+138.3 and 144.5 CPU-minutes with the same figures both times. Two runs on earlier
+revisions took 197 and 235 CPU-minutes, most of it in the gain bench's operating
+points; the gain bench now starts each code pair from clamps predicted by four
+reference operating points (Design notes, section 2.18).
 
 ## 4. Files
 
