@@ -533,14 +533,13 @@ def draw_block(cell, rows, devices, nets, width, ports, dummy=False, straps=None
             if not set(owners) & set(row.split()):
                 continue
             taken = {round((x - 0.6) / LANE_PITCH) for x in lanes.values()}
-            taken |= {round((lanes[net] - 0.6) / LANE_PITCH) + step
-                      for net in OUTPUT_NETS if net in lanes for step in (-1, 1)}
+            taken |= {round((lanes[output] - 0.6) / LANE_PITCH) + step
+                      for output in OUTPUT_NETS if output in lanes for step in (-1, 1)}
             xs = [stub_x for stub_net, stub_x, _ in stubs if stub_net == net]
             free = [0.6 + slot * LANE_PITCH for slot in range(int((width - 0.6) / LANE_PITCH))
                     if slot not in taken]
             free = [x for x in free if min(xs) <= x <= max(xs)
-                    and all(abs(x - stub_x) > 0.45 for stub_x, _ in
-                            [(s[1], s[2]) for s in stubs])]
+                    and all(abs(x - stub_x) > 0.45 for _, stub_x, _ in stubs)]
             spaced = []
             for x in free:
                 if not spaced or x - spaced[-1] > 2 * LANE_PITCH - 0.01:
