@@ -154,26 +154,26 @@ common-mode settling after a code step   <= 1    0.53     0.67     us
 ---------------------------
 
 The following figures are beyond the rows of the specification. All are at tt on the
-extracted core, from ``make datasheet`` (``signoff sim doc/datasheet.toml BENCH
+extracted core and bias, from ``make datasheet`` (``signoff sim doc/datasheet.toml BENCH
 --corner tt``), nominal unless the table says mismatch.
 
 =============================================  ========================  =========
 Parameter                                      Value                     Unit
 =============================================  ========================  =========
-supply current in shutdown (pd = 1, 7/7)       28.1 (27.8 to 28.6 over    nA
+supply current in shutdown (pd = 1, 7/7)       28.0 (27.8 to 28.6 over    nA
                                                30 mismatch samples)
 outputs in shutdown                            3.2, both pulled to vss   mV
-PSRR at 1 MHz, 7/1, 30 mismatch samples        73.3 median, 61.2 worst   dB
-CMRR at 1 MHz, 7/1, 30 mismatch samples        64.9 median, 56.3 worst   dB
-THD at 1 MHz, 200 mVpp out, 7/1                -45.1 nominal; -42.7      dB
-                                               median, -35.5 worst over
+PSRR at 1 MHz, 7/1, 30 mismatch samples        73.3 median, 61.7 worst   dB
+CMRR at 1 MHz, 7/1, 30 mismatch samples        64.0 median, 54.2 worst   dB
+THD at 1 MHz, 200 mVpp out, 7/1                -45.1 nominal; -43.2      dB
+                                               median, -35.2 worst over
                                                30 mismatch samples
 input noise density at 1 MHz, 7/1              10.4                      nV/rtHz
 =============================================  ========================  =========
 
 PSRR and CMRR are the differential gain over the gain from the supply, or from the
 input common mode, to the differential output. The nominal netlist is nearly
-symmetric, so they are given under mismatch (83.6 dB and 90.1 dB nominal). THD is
+symmetric, so they are given under mismatch (94.7 dB and 87.7 dB nominal). THD is
 almost all third harmonic in the nominal run, in line with IM3. Under mismatch the
 second harmonic of the unbalanced pairs adds to it.
 
@@ -227,7 +227,7 @@ Under overload each output therefore stays between 0.15 V and vdd - 0.1 V.
 ----------
 
 The plots below are made by ``doc/plots.py`` (``make datasheet``) at tt on the
-extracted core. Each names its run in its footer.
+extracted core and bias. Each names its run in its footer.
 
 .. image:: gain_vs_frequency.png
 

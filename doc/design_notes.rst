@@ -719,8 +719,10 @@ output capacitance. The wiring capacitance of each output node (outp with fbn, o
 with fbp, from ``signoff extract signoff/core.toml core``) was 174 and 188 fF on the
 one-row core, 190 and 200 fF with every lane run to the channel, where the G1 input
 lanes passed 1.8 um from the output lanes for 37 um in every unit, and 180 and 190 fF
-with the input buses across the rows. The bandwidth at 7/1 is 23.9 MHz at fast and
-20.35 MHz at ff with wcs resistors (``signoff sim signoff/bobpga.toml bandwidth
+with the input buses across the rows. The two nodes differ by 10 to 14 fF on both
+cores, most of it from nets inside the unit, whose two halves are not drawn as
+mirror images (49.7 against 57.4 fF to the unit's internal nets). The bandwidth at
+7/1 is 23.9 MHz at fast and 20.36 MHz at ff with wcs resistors (``signoff sim signoff/bobpga.toml bandwidth
 --corner fast``, ``signoff sim crossings/bobpga.toml bandwidth --corner ff_res_wcs``),
 against 24.0 and 20.46 MHz on the one-row core.
 

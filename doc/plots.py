@@ -100,13 +100,15 @@ def describe(folder):
     if corner is None:
         raise PlotError(f"{source} names no corner")
     text = cells.read_text(errors="replace")
-    if "* core, extracted by Magic" in text:
-        core = "core extracted by Magic"
-    elif ".subckt core" in text:
-        core = "core from its schematic"
-    else:
-        raise PlotError(f"{cells} holds no core")
-    return corner, core
+    blocks = []
+    for block in ("core", "bias"):
+        if f"* {block}, extracted by Magic" in text:
+            blocks.append(f"{block} extracted by Magic")
+        elif f".subckt {block}" in text:
+            blocks.append(f"{block} from its schematic")
+        else:
+            raise PlotError(f"{cells} holds no {block}")
+    return corner, ", ".join(blocks)
 
 
 def header_corner(lines):
@@ -125,9 +127,9 @@ def header_corner(lines):
 
 
 def caption(config, bench, folder, corner=CORNER):
-    conditions, core = describe(folder)
-    return (f"{config}, bench {bench}, corner {corner} ({conditions}), {core}, "
-            f"bias from its schematic, nominal (no mismatch)")
+    conditions, blocks = describe(folder)
+    return (f"{config}, bench {bench}, corner {corner} ({conditions}), {blocks}, "
+            f"nominal (no mismatch)")
 
 
 def wrdata(path, columns):
@@ -282,7 +284,7 @@ def gain_error():
     core = cores.pop()
     save(fig, "gain_error.png",
          f"{MAIN_CONFIG}, main sign-off run in {MAIN_RUN.relative_to(ROOT)}, bench gain, "
-         f"corners tt, slow and fast, {core}, bias from its schematic, nominal (no mismatch)")
+         f"corners tt, slow and fast, {core}, nominal (no mismatch)")
     changed = stale_inputs()
     if changed:
         print(f"note: changed since the main run in {MAIN_RUN.relative_to(ROOT)}: {', '.join(changed)}")
