@@ -106,12 +106,13 @@ Other jobs are:
 | `make datasheet` | the datasheet's curves at tt and doc/*.png; needs python3-matplotlib and python3-numpy from the distribution |
 
 `.ci/run` runs the tests, then the four configurations one after another on every
-core. It was run on a clean clone of this circuit with an empty HOME, on 8 cores, and
-ended with exit 0. It took 26.9 minutes of wall time and 168.9 CPU-minutes in all
-(0.5, 133.0, 1.1 and 30.9 CPU-minutes for signoff/bias.toml, signoff/bobpga.toml,
-signoff/core.toml and signoff/crossings.toml, the rest for `make tests` and `make
-layout`). On 2 cores the same work needs at least 85 minutes (its CPU time over two);
-that was not run. Two runs on the one-row core, with the bias as a schematic, took
+core. It was run twice on clean clones of this circuit with an empty HOME, on 8
+cores, the second time on this revision, and ended with exit 0 and the same figures
+both times. The first run took 26.9 minutes of wall time and 168.9 CPU-minutes in
+all, the second 24.8 minutes and 158.5 CPU-minutes (0.4, 121.5, 1.2 and 32.3
+CPU-minutes for signoff/bias.toml, signoff/bobpga.toml, signoff/core.toml and
+signoff/crossings.toml, the rest for `make tests` and `make layout`). On 2 cores the
+same work needs at least 85 minutes (its CPU time over two); that was not run. Two runs on the one-row core, with the bias as a schematic, took
 138.3 and 144.5 CPU-minutes with the same figures both times. Two runs on earlier
 revisions took 197 and 235 CPU-minutes, most of it in the gain bench's operating
 points; the gain bench now starts each code pair from clamps predicted by four
