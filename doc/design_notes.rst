@@ -678,7 +678,11 @@ The core is now drawn in two rows of nine slots around a channel of Metal4 buses
 (datasheet, section 6). The upper row is mirrored, so both rows turn their loads and
 outputs to the channel, and the output buses sit in the middle of it. The upper row
 stands two lane pitches to the right of the lower one, so that no lane of one row
-meets a lane of the other in the channel. The G1 inputs have a bus across each row at
+meets a lane of the other in the channel. The first drawing had both rows at the same
+x, and LVS found a0 shorted to b0, a1 to b1, a2 to b2 and each input to a G2 input:
+where a G1 unit sits above a G2 unit, their enable and input lanes ran down and up
+the same track of the channel to different buses. ``layout/core.py`` now stops with
+an error when two lanes of different nets would meet. The G1 inputs have a bus across each row at
 the upper end of their lanes, joined left of the array, because lanes to the channel
 would run beside the outputs through the cascode and load rows. The rails are
 TopMetal1 straps 4 um wide over the channels of the tails (vss) and of the loads and
