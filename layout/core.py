@@ -733,7 +733,7 @@ def main():
                     and bottom < other_top + 0.21 and other_bottom < top + 0.21):
                 raise SystemExit(f"lanes of {net} and {other} meet at x = {x:.2f}")
 
-    # input buses of both rows joined left of the array, the pin on the lower one
+    # input buses of both rows joined left of the array, the pin on the upper one
     for net in INPUT_ACROSS:
         x = array_left - INPUT_LINKS[net]
         ys = [places.pop(f"{net} {row}") for row in range(len(ARRAY))]
