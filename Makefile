@@ -5,7 +5,7 @@ CONFIG    := signoff/bobpga.toml
 CROSSINGS := crossings/bobpga.toml
 BENCHES   := function gain bandwidth im3 noise offset power stability startup unit fullscale overload window
 CORNERS_X := ss_hot_low ff_hot_low ff_cold ss_res_bcs ff_res_wcs ss_hot_low_bcs ff_cold_high_wcs \
-             ff_cold_high_bcs
+             ff_cold_high_bcs ss_cold_high
 RECORD    := build/crossings/record.txt
 
 .PHONY: main tests unit crossings signoff layout rc rc-runs FORCE

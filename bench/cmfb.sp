@@ -39,10 +39,10 @@ vpr1  gate1 vcpd1 dc 0 ac 0
 ipr1  0     vcpd1 dc 0 ac 0
 
 * injectors
-XIp1_1  outp1 gate1 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIp1_2  outp1 gate1 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIn1_1  outn1 gate1 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIn1_2  outn1 gate1 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XIp1_1  outp1 gate1 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIp1_2  outp1 gate1 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIn1_1  outn1 gate1 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIn1_2  outn1 gate1 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 
 * output load
 * The conductance returns to vocm, an AC ground like vdd, so it carries no
@@ -72,34 +72,34 @@ cvcp7 gate7 vdd   {cvcp+1e-18}
 ipr7  0     vcpd7 dc 0 ac 0
 
 * injectors
-XIp7_1  outp7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIp7_2  outp7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIp7_3  outp7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIp7_4  outp7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIp7_5  outp7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIp7_6  outp7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIp7_7  outp7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIp7_8  outp7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIp7_9  outp7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIp7_10 outp7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIp7_11 outp7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIp7_12 outp7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIp7_13 outp7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIp7_14 outp7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIn7_1  outn7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIn7_2  outn7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIn7_3  outn7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIn7_4  outn7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIn7_5  outn7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIn7_6  outn7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIn7_7  outn7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIn7_8  outn7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIn7_9  outn7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIn7_10 outn7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIn7_11 outn7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIn7_12 outn7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIn7_13 outn7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XIn7_14 outn7 gate7 vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XIp7_1  outp7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIp7_2  outp7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIp7_3  outp7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIp7_4  outp7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIp7_5  outp7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIp7_6  outp7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIp7_7  outp7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIp7_8  outp7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIp7_9  outp7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIp7_10 outp7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIp7_11 outp7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIp7_12 outp7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIp7_13 outp7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIp7_14 outp7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIn7_1  outn7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIn7_2  outn7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIn7_3  outn7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIn7_4  outn7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIn7_5  outn7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIn7_6  outn7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIn7_7  outn7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIn7_8  outn7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIn7_9  outn7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIn7_10 outn7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIn7_11 outn7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIn7_12 outn7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIn7_13 outn7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XIn7_14 outn7 gate7 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 
 * output load
 isp7  outp7 0     {14*iinj}

@@ -10,7 +10,7 @@ vdd   vdd  0 {vdd}
 vvocm vocm 0 {vocm}
 xbias vbn vbp vcas vocm 0 vdd 0 bias
 icp   vcp  0   3u
-xrc   vcp  vcp vdd vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xrc   vcp  vcp vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 ven   en   0   {vdd}
 
 * G1 unit, outputs held at vocm, input driven

@@ -768,6 +768,102 @@ of the run at tt).
 The bandwidth at ff with wcs resistors keeps only 0.5 % above its row with wire
 resistance, as it does with capacitance only (section 2.15).
 
+2.20 Gain at 7/1 with the passives against the transistors at the supply and temperature ends
+---------------------------------------------------------------------------------------------
+
+The crossing corners first crossed the passives only at -40 C and 1.08 V and at 85 C
+and 1.32 V. Three more corners swap the supply and temperature ends: ss with bcs
+passives at 85 C and 1.08 V (``ss_hot_low_bcs``), and ff with wcs and with bcs passives
+at -40 C and 1.32 V (``ff_cold_high_wcs``, ``ff_cold_high_bcs``). On the unit of
+section 2.18 the gain at 7/1 read -0.549 dB at the first and +0.516 dB at the second
+(``signoff run signoff/crossings.toml`` on a copy with the three corners), and the
+function and window rows missed there too (-0.537 to +0.578 dB and -0.808 to +0.557
+dB).
+
+At 7/1 the gain error is close to 8 g / Gmu, where g is the conductance that one
+enabled unit puts on each output. A scratch deck split g into its branches: the
+amplifier at 7/1 on the schematic (whose DC gain agrees with the gain bench on the
+extraction within 0.001 dB at every corner tried), zero-volt sources in the drains of
+the load, injector, cascode and canceller of one G1 unit, and an AC current across
+the outputs. The following table gives each branch's current over its output's
+voltage, in uS.
+
+=====================  ======  ======================  ======================
+Branch                 tt      ss, 85 C, 1.08 V, bcs   ff, -40 C, 1.32 V, wcs
+=====================  ======  ======================  ======================
+load                   1.03    1.79                    0.79
+injector               0.22    2.10                    0.11
+cascoded pair          1.10    1.34                    0.81
+canceller              -2.93   -2.64                   -3.62
+sum                    -0.58   +2.59                   -1.91
+=====================  ======  ======================  ======================
+
+The loads and injectors lose room under the outputs as the supply falls, the injectors
+and the cascoded pairs conduct more as the temperature rises, and the canceller's gm
+grows as the temperature falls. The injector (2u by 3u) carried 5.5 uA with 0.41 V of
+saturation voltage at ss, 85 C, 1.08 V with bcs passives, where the tails run 22 %
+above typical, and sat at the edge of triode under the 0.39 V left to it.
+
+Four changes were tried, each drawn by ``layout/core.py``, extracted and run with
+``signoff sim signoff/bobpga.toml BENCH --corner CORNER`` and ``signoff sim
+crossings/bobpga.toml BENCH --corner CORNER`` on a scratch copy of the project. The
+following table gives the range of the gain error at 7/1 over tt, slow, fast and the
+eight crossings, full scale at fast and at ff, 85 C, 1.08 V (the two corners where it
+met its row), and IM3 at slow.
+
+=============================================  ===============  ========  ========  ======
+Unit                                           gain at 7/1      full      full      IM3
+                                               (dB)             scale     scale     slow
+                                                                fast      ff 85 C   (dBc)
+                                                                (mVpp)    1.08 V
+=============================================  ===============  ========  ========  ======
+before                                         -0.549 to 0.516  286.6     300.9     -46.9
+(1) injectors 3u by 2u                         -0.291 to 0.493  277.9     275.6     -47.2
+(2) as (1), canceller 0.15u, tail 0.34u by 3u  -0.384 to 0.370  272.9     270.9     -46.1
+(3) as (1), canceller tail 0.6u by 6u          -0.342 to 0.341  276.7     274.3     -47.2
+(4) as (3), cmfb XMP2 26u                      -0.329 to 0.353  284.6     279.5     -46.8
+=============================================  ===============  ========  ========  ======
+
+The injectors of (1) keep their 6 um2 of gate, so vcp carries the same load, and at
+W/L 1.5 their saturation voltage at ss, 85 C, 1.08 V with bcs passives falls from 0.41
+to 0.29 V, leaving 0.1 V of room. That halves the spread of g at 1.08 V, but at -40 C
+and 1.32 V, where the canceller outweighs the rest, the gain stays near +0.5 dB, and
+the function bench reads about 0.07 dB more there. (2) centres the gain with a weaker
+canceller and costs 1 dB of IM3 at slow: the canceller's negative conductance falls
+at large swing and offsets part of G2's expansion, so a weaker one offsets less. (3)
+keeps the canceller and lengthens its tail. Against its share of the unit's tail at
+tt (1/103), the 6u tail draws 1.16 and 1.14 times as much at ss and ff, -40 C, and
+0.95 and 0.92 times at ss and ff, 85 C. The 3u tail drew 0.95, 1.24, 0.90 and 1.06
+times its share at tt (1/88). The longer tail follows the rest of g better and centres
+the gain at the full canceller strength, and IM3 holds.
+
+Full scale at fast and at ff, 85 C, 1.08 V is set by the room of the G2 pair, which
+falls as the output common mode rises. The wider injectors need less gate drive, so
+vcp and the cmfb's ctl node sit about 0.15 V higher, and through the cmfb's finite gain
+the output common mode rose by 6 to 12 mV at 85 C (operating points of the scratch
+deck). A source of 8 mV in series with the cmfb's vocm input showed the cost: the unit
+before read 278.0 mVpp at fast with its outputs 8 mV higher, and (1) read 286.6 mVpp
+with them 8 mV lower. In (4) XMP2 of the cmfb is 8 % wider than XMP1, which sets the
+output common mode about 6 mV lower at every corner, within 4 mV of where it sat
+before. This is the unit now.
+
+On the unit now the gain at 7/1 lies within -0.329 to +0.353 dB over tt, slow, fast
+and the eight crossings, so g / Gmu lies within -0.5 to +0.5 %. The schematic scratch
+deck over 81 corners (tt, ss and ff, typical, bcs and wcs passives, 1.08, 1.2 and
+1.32 V, -40, 27 and 85 C) gave -0.329 to +0.375 dB, the highest at ss with wcs
+passives, -40 C, 1.32 V, where the unit before read +0.365 dB. That corner
+(``ss_cold_high``) is now a crossing too, and reads +0.375 dB of gain, +0.440 dB in
+the function bench and +0.391 dB at the edges of the window.
+
+Every row of ``signoff/bobpga.toml`` and ``signoff/crossings.toml`` holds at every
+corner where it held before, except full scale at ff, 85 C, 1.08 V, which falls from
+300.9 to 279.5 mVpp and misses 280 by 0.5 mVpp. At the other corners full scale moves
+by -1.8 to +0.1 % (242.4 mVpp at slow against 243.6). The full-scale row stands in
+signoff/pending. The bandwidth at 7/1 at ff with wcs resistors rose from 20.36 to 20.60
+MHz, the output conductance row reads 0.74 to 1.66 % (0.58 to 1.65 % before), and the
+offset sigma at 7/1 fell from 2.37 to 2.06 mV (``signoff run signoff/bobpga.toml`` and
+``signoff run signoff/crossings.toml``).
+
 3. Open budgets
 ===============
 

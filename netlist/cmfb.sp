@@ -27,7 +27,7 @@ XRB  sb1  sb2  vss  rppd w=0.5u l=250u b=0
 
 * mirror load
 XMP1 mir  mir  vdd  vdd  sg13_lv_pmos w=24u l=2u ng=4 as=6.36p ad=5.76p ps=26.12u pd=1.92u  ; weak inversion puts mir near the ctl level
-XMP2 ctl  mir  vdd  vdd  sg13_lv_pmos w=24u l=2u ng=4 as=6.36p ad=5.76p ps=26.12u pd=1.92u
+XMP2 ctl  mir  vdd  vdd  sg13_lv_pmos w=26u l=2u ng=4 as=6.89p ad=6.24p ps=28.12u pd=1.92u  ; 8 % above XMP1, so the outputs sit about 6 mV lower, for the G2 pair's room at 85 C
 
 * lag network
 XRZ  ctl  lag  vss  rppd w=0.5u l=70u b=0  ; zero near 1.2 MHz, the lag sits at ctl and not at vcp

@@ -51,16 +51,17 @@ XM5   outp lg vdd vdd sg13_lv_pmos w=22u  l=2u    ng=4 as=5.83p  ad=5.28p  ps=24
 XM6   outn lg vdd vdd sg13_lv_pmos w=22u  l=2u    ng=4 as=5.83p  ad=5.28p  ps=24.12u pd=1.92u
 
 * common-mode injectors
-XM7   outp cg vdd vdd sg13_lv_pmos w=2u   l=3u    ng=1 as=0.58p  ad=0.58p  ps=4.58u pd=4.58u  ; 3 uA, L=3u for output resistance at 0.3 V VSD
-XM8   outn cg vdd vdd sg13_lv_pmos w=2u   l=3u    ng=1 as=0.58p  ad=0.58p  ps=4.58u pd=4.58u  ; 6 um2 of gate, so vcp stays light
+XM7   outp cg vdd vdd sg13_lv_pmos w=3u   l=2u    ng=1 as=0.87p  ad=0.87p  ps=6.58u pd=6.58u  ; 4.3 uA at tt; W/L 1.5 keeps it saturated at ss, 85 C, 1.08 V with bcs passives
+XM8   outn cg vdd vdd sg13_lv_pmos w=3u   l=2u    ng=1 as=0.87p  ad=0.87p  ps=6.58u pd=6.58u  ; 6 um2 of gate, so vcp stays light
 
 * output conductance cancellation
-* A weak cross-coupled pair gives -gm/2 per side against the conductance of the loads,
-* injectors and cascodes, leaving g / Gmu within 0.4 % over the corners. It scales with the code like the error it
-* cancels and stays far below Gmu, so the output stays stable.
+* A weak cross-coupled pair puts about -gm on each output against the conductance of the
+* loads, injectors and cascodes, leaving g / Gmu within 0.5 % at every crossing of
+* supply, temperature and process. It scales with the code like the error it cancels and
+* stays far below Gmu, so the output stays stable.
 XMX1  outp outn sx vss sg13_lv_nmos w=0.18u l=1u  ng=1 as=0.0522p ad=0.0522p ps=0.94u pd=0.94u  ; narrow, so moderate inversion flattens gm over temperature
 XMX2  outn outp sx vss sg13_lv_nmos w=0.18u l=1u  ng=1 as=0.0522p ad=0.0522p ps=0.94u pd=0.94u
-XMXT  sx  tg  vss vss sg13_lv_nmos w=0.41u l=3u   ng=1 as=0.1189p ad=0.1189p ps=1.4u pd=1.4u ; 1/130 of a tail; a short tail-like L keeps the ratio flat over temperature
+XMXT  sx  tg  vss vss sg13_lv_nmos w=0.6u  l=6u   ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u ; 1/100 of a tail at tt; L=6u gives it a smaller share at ff and a larger one at ss
 
 * input gate switches
 * An idle pair with its gates on live inputs carries the leakage of its tails from the
