@@ -108,21 +108,21 @@ blocks estimated from their floor plan (section 6).
 ===========================================  ======  =======  =======  =======  =======
 Parameter                                    Limit   Min      Typ      Max      Unit
 ===========================================  ======  =======  =======  =======  =======
-gain error at 49 code pairs, DC              +-0.5   0.054    0.149    0.149    dB
-gain error through power-up and code         +-0.5   0.099    0.189    0.189    dB
+gain error at 49 code pairs, DC              +-0.5   -0.083   0.068    0.142    dB
+gain error through power-up and code         +-0.5   -0.053   0.107    0.202    dB
 changes, 1 MHz (function bench)
--3 dB bandwidth at 7/1                       >= 20   23.9     27.4     29.6     MHz
-IM3 at 7/1, 9 and 11 MHz, 200 mVpp out       <= -40  -47.9    -47.9    -46.9    dBc
-input noise at 1 MHz, 7/1                    <= 30   9.7      10.4     10.7     nV/rtHz
-offset sigma at 7/1, 30 samples              <= 4    2.36     2.37     2.37     mV
-power at 7/7, tt only                        <= 1.1           1.071             mW
-common-mode loop phase margin                >= 45   84.6     100.6    105.8    deg
-G2 loop phase margin                         >= 45   71.9     72.3     72.8     deg
-start-up after supply ramp and pd release    <= 5    1.74     2.29     3.77     us
-common-mode settling after a code step       <= 1    0.52     0.55     0.68     us
-model against transistors, 49 pairs          +-0.2   -0.0017  -0.0017  -0.0002  dB
-output conductance, code-1 G2 load           <= 2    0.58     1.65     1.65     % of gm
-IM3 at 7/1 over 30 mismatch samples, slow    <= -40  -47.9             -44.1    dBc
+-3 dB bandwidth at 7/1                       >= 20   24.2     27.5     29.3     MHz
+IM3 at 7/1, 9 and 11 MHz, 200 mVpp out       <= -40  -47.9    -47.9    -46.8    dBc
+input noise at 1 MHz, 7/1                    <= 30   9.8      10.4     10.7     nV/rtHz
+offset sigma at 7/1, 30 samples              <= 4    2.05     2.06     2.06     mV
+power at 7/7, tt only                        <= 1.1           1.072             mW
+common-mode loop phase margin                >= 45   84.0     100.0    111.5    deg
+G2 loop phase margin                         >= 45   71.9     72.4     73.0     deg
+start-up after supply ramp and pd release    <= 5    1.72     1.72     2.81     us
+common-mode settling after a code step       <= 1    0.45     0.51     0.61     us
+model against transistors, 49 pairs          +-0.2   -0.0017  -0.0017  0.0002   dB
+output conductance, code-1 G2 load           <= 2    0.74     0.74     1.66     % of gm
+IM3 at 7/1 over 30 mismatch samples, slow    <= -40  -47.8             -43.5    dBc
 ===========================================  ======  =======  =======  =======  =======
 
 The gain is the slope of the differential output between two operating points, the
@@ -135,19 +135,21 @@ corners. The common-mode settling and
 the output conductance are rows of the project: the ADC samples within 1 us of a gain
 change, and an output conductance of 2 % of the load's gm moves the gain by 0.17 dB.
 
-The next table gives the same rows at the five corners where supply, temperature and
-process cross: ss and ff at 85 C and 1.08 V, ff at -40 C and 1.08 V, and the two
-corners with resistors opposite to the transistors. They are from ``signoff run
+The next table gives the same rows at the nine corners where supply, temperature and
+process cross: ss and ff at 85 C and 1.08 V, ff at -40 C and 1.08 V, ss at -40 C and
+1.32 V, and five corners with the passives opposite to the transistors (ss with bcs
+passives at -40 C and at 85 C on 1.08 V, ff with wcs passives at 85 C and at -40 C on
+1.32 V, and ff with bcs passives at -40 C on 1.32 V). They are from ``signoff run
 signoff/crossings.toml`` in ``.ci/run``, on the same extracted core and bias.
 
 =======================================  ======  =======  =======  ====
 Parameter                                Limit   Min      Max      Unit
 =======================================  ======  =======  =======  ====
-gain error at 49 code pairs, DC          +-0.5   -0.343   0.194    dB
-gain error through the function bench    +-0.5   -0.311   0.248    dB
--3 dB bandwidth at 7/1                   >= 20   20.4     36.3     MHz
+gain error at 49 code pairs, DC          +-0.5   -0.329   0.375    dB
+gain error through the function bench    +-0.5   -0.289   0.440    dB
+-3 dB bandwidth at 7/1                   >= 20   20.6     35.9     MHz
 IM3 at 7/1 (stretch -46)                 <= -40  -49.4    -45.3    dBc
-common-mode settling after a code step   <= 1    0.53     0.67     us
+common-mode settling after a code step   <= 1    0.29     0.64     us
 =======================================  ======  =======  =======  ====
 
 4.2 Figures for integration
@@ -160,20 +162,20 @@ extracted core and bias, from ``make datasheet`` (``signoff sim doc/datasheet.to
 =============================================  ========================  =========
 Parameter                                      Value                     Unit
 =============================================  ========================  =========
-supply current in shutdown (pd = 1, 7/7)       28.0 (27.8 to 28.6 over    nA
+supply current in shutdown (pd = 1, 7/7)       28.1 (27.7 to 28.7 over    nA
                                                30 mismatch samples)
-outputs in shutdown                            3.2, both pulled to vss   mV
-PSRR at 1 MHz, 7/1, 30 mismatch samples        73.3 median, 61.7 worst   dB
-CMRR at 1 MHz, 7/1, 30 mismatch samples        64.0 median, 54.2 worst   dB
-THD at 1 MHz, 200 mVpp out, 7/1                -45.1 nominal; -43.2      dB
-                                               median, -35.2 worst over
+outputs in shutdown                            3.3, both pulled to vss   mV
+PSRR at 1 MHz, 7/1, 30 mismatch samples        73.5 median, 64.3 worst   dB
+CMRR at 1 MHz, 7/1, 30 mismatch samples        65.6 median, 53.3 worst   dB
+THD at 1 MHz, 200 mVpp out, 7/1                -45.1 nominal; -43.0      dB
+                                               median, -35.9 worst over
                                                30 mismatch samples
 input noise density at 1 MHz, 7/1              10.4                      nV/rtHz
 =============================================  ========================  =========
 
 PSRR and CMRR are the differential gain over the gain from the supply, or from the
 input common mode, to the differential output. The nominal netlist is nearly
-symmetric, so they are given under mismatch (94.7 dB and 87.7 dB nominal). THD is
+symmetric, so they are given under mismatch (89.4 dB and 97.7 dB nominal). THD is
 almost all third harmonic in the nominal run, in line with IM3. Under mismatch the
 second harmonic of the unbalanced pairs adds to it.
 
@@ -185,24 +187,24 @@ from ``bench/fullscale.sp``, which raises a 1 MHz sine in 1 dB steps at each cod
 interpolates the crossing. The following table gives it at the codes where G2 (7/1),
 both arrays (1/1) and G1 (1/7) set it, with the input amplitude there. The three
 sign-off corners are from ``signoff run signoff/bobpga.toml`` and the range over the
-five crossings from ``signoff run signoff/crossings.toml``, on the extracted core and
+nine crossings from ``signoff run signoff/crossings.toml``, on the extracted core and
 bias.
 
 ==========================  =======  =======  =======  ===============  =====
 Figure                      tt       slow     fast     crossings        Unit
 ==========================  =======  =======  =======  ===============  =====
-full scale at 7/1           253      244      287      245 to 301       mVpp
-input at full scale, 7/1    34.6     33.5     39.5     34.1 to 43.5     mVpp
-full scale at 1/1           371      356      337      319 to 378       mVpp
-input at full scale, 1/1    373      355      344      331 to 386       mVpp
-full scale at 1/7           29.2     26.6     30.2     27.0 to 30.3     mVpp
-input at full scale, 1/7    210      191      217      194 to 219       mVpp
+full scale at 7/1           252      242      285      236 to 279       mVpp
+input at full scale, 7/1    34.8     33.2     39.9     31.5 to 40.3     mVpp
+full scale at 1/1           374      359      335      325 to 440       mVpp
+input at full scale, 1/1    377      356      344      334 to 449       mVpp
+full scale at 1/7           29.2     26.6     30.1     26.0 to 32.0     mVpp
+input at full scale, 1/7    210      191      217      186 to 232       mVpp
 ==========================  =======  =======  =======  ===============  =====
 
 Full scale misses the project's 280 mVpp row at 7/1 (Design notes, section 2.15),
 and the row stands in signoff/pending. At a < b the output is limited by G1, whose
-unit takes about 190 to 220 mVpp of input before its THD reaches -40 dB, so at 1/7 no
-input gives more than about 27 to 31 mVpp out at -40 dB THD.
+unit takes about 186 to 232 mVpp of input before its THD reaches -40 dB, so at 1/7 no
+input gives more than about 26 to 32 mVpp out at -40 dB THD.
 
 Past full scale at a > b, G1 can deliver a times the current that G2 can take, so the
 outputs leave the linear range and move toward the swing limits. They latch in no
@@ -214,11 +216,11 @@ before it.
 ==================================  =======  =======  =======  ===============  ====
 Figure                              tt       slow     fast     crossings        Unit
 ==================================  =======  =======  =======  ===============  ====
-lowest output (at least 0.15)       0.406    0.275    0.486    0.259 to 0.482   V
-vdd less highest output (at least   0.189    0.144    0.253    0.144 to 0.215   V
+lowest output (at least 0.15)       0.403    0.273    0.481    0.259 to 0.480   V
+vdd less highest output (at least   0.177    0.133    0.261    0.134 to 0.222   V
 0.1)
-gain error 1 us after the burst     -0.0004  -0.0015  0.0000   -0.0036 to       dB
-(within 0.1)                                                 0.0001
+gain error 1 us after the burst     -0.0003  -0.0007  0.0000   -0.0007 to       dB
+(within 0.1)                                                 0.0000
 ==================================  =======  =======  =======  ===============  ====
 
 Under overload each output therefore stays between 0.15 V and vdd - 0.1 V.
@@ -360,10 +362,10 @@ signoff/bobpga.toml`` in ``.ci/run``.
 =====================================  =======  =======  =======  ====
 Figure                                 tt       slow     fast     Unit
 =====================================  =======  =======  =======  ====
-model minus transistor gain, worst     -0.0001  -0.0001  -0.0012  dB
-gm of a unit (gm2 at b = 1)            131.5    140.4    128.7    uS
-upper swing limit                      0.925    1.025    0.956    V
-lower swing limit                      0.120    0.064    0.204    V
+model minus transistor gain, worst     -0.0017  0.0002   -0.0012  dB
+gm of a unit (gm2 at b = 1)            137.5    147.7    134.3    uS
+upper swing limit                      1.126    1.045    1.227    V
+lower swing limit                      0.155    0.094    0.244    V
 =====================================  =======  =======  =======  ====
 
 ``make model-sweep`` runs the model with the tt parameters through a two-tone record
@@ -385,7 +387,7 @@ signoff/bobpga.toml     every row of the specification and the project's rows
 signoff/core.toml       DRC, LVS and the 7/1 bandwidth of the drawn core; the
                         planted layout fault
 signoff/crossings.toml  function, gain, bandwidth, IM3, common-mode settling, full
-                        scale, overload and the common-mode window at the five
+                        scale, overload and the common-mode window at the nine
                         crossing corners
 ======================  =====================================================
 
@@ -406,9 +408,9 @@ an open output connection of     open_unit_connection.patch  LVS of the core
 one G1 unit
 ===============================  ==========================  ==========================
 
-In ``signoff run signoff/bobpga.toml`` in ``.ci/run`` the shorted cascodes read 0.697 dB
-of gain error and 9.42 % of output conductance at fast, and the open start-up device
-1000 us of start-up at tt, so each fault was caught. The layout fault failed LVS in
+In ``signoff run signoff/bobpga.toml`` in ``.ci/run`` the shorted cascodes read -0.742
+dB of gain error and 10.46 % of output conductance at fast, and the open start-up
+device 1000 us of start-up at tt, so each fault was caught. The layout fault failed LVS in
 ``signoff run signoff/core.toml``.
 
 The project's own tests (``make tests``) run the benches' measurements against

@@ -16,8 +16,8 @@ The margins of the cascode and the load are taken at the 50 mV signal peak. The
 common-mode window is the range of vocm over which the tail stays saturated at the
 bottom and the load stays saturated at the signal peak on top.
 
-The figures of ``bench/unit.sp`` for the unit as it now stands, at the three
-sign-off corners and the five crossings, are in the table of section 2.14. The pair
+The figures of ``bench/unit.sp`` for the unit of section 2.14, at the three sign-off
+corners and the five crossings of that time, are in the table of that section. The pair
 margin is VDS less VDSAT less 50 mV, and the cascode margin is VDS less VDSAT at the
 50 mV trough of the output. Cout at 7/1 counts seven enabled G1 units, one enabled
 and six idle G2 units, without wiring.
@@ -870,9 +870,10 @@ offset sigma at 7/1 fell from 2.37 to 2.06 mV (``signoff run signoff/bobpga.toml
 These figures miss a design target of the plan, or sit close to one, but miss no row
 of the specification.
 
-- The output common-mode error in the function bench is within 5.3 mV over the
-  windows at every corner on the extracted core (``signoff run signoff/bobpga.toml``),
-  inside the 15 mV target. On the schematic with the first charge caps it had been
+- The output common-mode error in the function bench is -7.9 to +3.7 mV over the
+  windows at the three sign-off corners and the nine crossings on the extracted core
+  (``signoff run signoff/bobpga.toml`` and ``signoff run signoff/crossings.toml``),
+  inside the 15 mV target. The cmfb sets it about 6 mV below vocm (section 2.20). On the schematic with the first charge caps it had been
   6.4 to 12.2 mV at slow.
 - The cmfb now draws 29 to 40 uA against the 20 uA of the plan, because its vcp
   follower sinks 32 uA, and the vbp column of the bias carries 44 uA (section 2.9).
@@ -884,9 +885,9 @@ of the specification.
 - vbn and vcas can source only their own bias currents, 12.5 uA and 6.25 uA, against
   the 20 uA of the plan. The charge caps of each unit now supply most of the gate
   charge on a code step.
-- IM3 at 7/1 is -46.9 to -47.9 dBc at the three sign-off corners and -45.3 to -49.4
+- IM3 at 7/1 is -46.8 to -47.9 dBc at the three sign-off corners and -45.3 to -49.4
   dBc at the crossings on the extracted core. The -46 dBc stretch row is missed at ff
-  with wcs resistors only. Over 30 mismatch samples at slow IM3 is -44.1 to -47.9 dBc
+  with wcs resistors only. Over 30 mismatch samples at slow IM3 is -43.5 to -47.8 dBc
   (``signoff run signoff/bobpga.toml``).
 - Full scale misses its 280 mVpp row at most corners (section 2.15), and the
   bandwidth at ff with wcs resistors is 20.36 MHz, 1.8 % above its row (20.10 MHz
@@ -908,35 +909,51 @@ of the specification.
 
 ``signoff run signoff/crossings.toml`` holds the function, gain and bandwidth rows,
 the settling after a code step, IM3, full scale, the overload rows and the gain at
-the edges of the common-mode window at five corners that the three sign-off corners
-leave out, on the extracted core and bias, and CI runs it. Its run in ``.ci/run`` on the
-two-row core of section 2.19 and the drawn bias of section 6, with vocm at 0.69 V,
-gave the following figures.
+the edges of the common-mode window at nine corners that the three sign-off corners
+leave out, on the extracted core and bias, and CI runs it. The corners are those of
+``crossings/corners.toml``: ss and ff at 85 C and 1.08 V, ff at -40 C and 1.08 V, ss at
+-40 C and 1.32 V, and five with the passives (wcs or bcs) opposite to the transistors.
+The following table gives the figures of its run in ``.ci/run`` on the unit of
+section 2.20, with vocm at 0.69 V.
 
-==========================  ==========  ==========  ==========  ==========  ==========
-Figure                      ss, 85 C    ff, 85 C    ff, -40 C   ss, -40 C   ff, 85 C
-                            1.08 V      1.08 V      1.08 V      1.08 V      1.32 V
-                            wcs         bcs         bcs         bcs         wcs
-==========================  ==========  ==========  ==========  ==========  ==========
-function (dB)               -0.297      -0.311      0.248       0.063       0.133
-gain (dB)                   -0.309      -0.343      0.194       0.003       0.087
-bandwidth (MHz)             25.5        24.7        30.6        36.3        20.4
-cm step settling (us)       0.67        0.53        0.56        0.61        0.66
-IM3 (dBc)                   -49.4       -47.3       -47.5       -46.5       -45.3
-full scale (mVpp)           252         301         250         245         257
-overload recovery (dB)      -0.0036     0.0001      -0.0005     -0.0014     0.0001
-lowest output (V)           0.350       0.450       0.389       0.259       0.482
-vdd less highest output (V) 0.197       0.203       0.144       0.167       0.215
-window gain error (dB)      -0.441      -0.475      0.250       -0.276      0.099
-==========================  ==========  ==========  ==========  ==========  ==========
+======================  ======  ========  =========  =======  =====  ======  ======
+Corner                  gain    function  bandwidth  cm step  IM3    full    window
+                        (dB)    (dB)      (MHz)      (us)     (dBc)  scale   (dB)
+                                                                     (mVpp)
+======================  ======  ========  =========  =======  =====  ======  ======
+ss, 85 C, 1.08 V, wcs   -0.214  -0.188    25.3       0.64     -48.7  248     -0.281
+ff, 85 C, 1.08 V, bcs   -0.329  -0.289    25.0       0.50     -46.4  279     -0.400
+ff, -40 C, 1.08 V, bcs  +0.084  +0.138    30.9       0.48     -47.2  246     +0.124
+ss, -40 C, 1.08 V, bcs  +0.087  +0.156    35.9       0.54     -46.1  242     -0.174
+ff, 85 C, 1.32 V, wcs   -0.062  -0.064    20.6       0.37     -45.3  255     -0.109
+ss, 85 C, 1.08 V, bcs   -0.291  -0.260    31.0       0.58     -49.4  263     -0.389
+ff, -40 C, 1.32 V, wcs  +0.353  +0.409    25.5       0.29     -46.6  236     +0.393
+ff, -40 C, 1.32 V, bcs  +0.318  +0.374    30.7       0.42     -47.4  247     +0.346
+ss, -40 C, 1.32 V, wcs  +0.375  +0.440    29.2       0.43     -46.7  242     +0.391
+======================  ======  ========  =========  =======  =====  ======  ======
 
-Full scale misses its 280 mVpp row at four of the five corners (section 2.15) and
-stands in signoff/pending. The stretch row of IM3 is missed at ff with wcs resistors
-only.
+Full scale misses its 280 mVpp row at every crossing (section 2.15) and stands in
+signoff/pending. The stretch row of IM3 is missed at ff with wcs resistors only. The
+overload rows gave the following figures at the same corners.
 
-``make crossings`` runs every bench at the same corners, without mismatch. Its run on
-the unit of section 2.18 and the one-row core, with the bias as a schematic, met every row of the
-specification at all five corners except power at ss, -40 C with bcs resistors
+======================  =================  =============  ================
+Corner                  overload recovery  lowest output  vdd less highest
+                        (dB)               (V)            output (V)
+======================  =================  =============  ================
+ss, 85 C, 1.08 V, wcs   -0.0007            0.350          0.183
+ff, 85 C, 1.08 V, bcs   +0.0000            0.450          0.189
+ff, -40 C, 1.08 V, bcs  -0.0004            0.387          0.134
+ss, -40 C, 1.08 V, bcs  -0.0005            0.259          0.154
+ff, 85 C, 1.32 V, wcs   +0.0000            0.480          0.222
+ss, 85 C, 1.08 V, bcs   -0.0001            0.356          0.202
+ff, -40 C, 1.32 V, wcs  -0.0006            0.431          0.146
+ff, -40 C, 1.32 V, bcs  -0.0005            0.437          0.164
+ss, -40 C, 1.32 V, wcs  -0.0005            0.315          0.165
+======================  =================  =============  ================
+
+``make crossings`` runs every bench at the crossing corners, without mismatch. Its run
+on the unit of section 2.18 and the one-row core, with the bias as a schematic, at the
+five crossings of that time, met every row of the specification at all five except power at ss, -40 C with bcs resistors
 (1.150 mW, where the tails carry 34.6 uA; the specification states power at typical
 only), and missed the stretch row of IM3 at ff with wcs resistors (-45.3 dBc). The
 following table gives the range of each figure over the five corners.
@@ -1023,7 +1040,10 @@ and 0.697 dB of gain, 7.17, 5.03 and 9.42 % of output conductance, and 1000, 100
 caught. On the two-row core with the drawn bias, where both faults now patch what is
 drawn (the cascodes of the upper row's code-1 G1 unit, and the start-up device in
 netlist/bias.sp, which the bias's layout now draws), the clean-clone run read 0.511, -0.310 and 0.697 dB,
-7.17, 5.02 and 9.42 %, and 1000, 1000 and 2.61 us.
+7.17, 5.02 and 9.42 %, and 1000, 1000 and 2.61 us. On the unit of section 2.20 ``signoff run
+signoff/bobpga.toml`` read 0.499, 0.293 and -0.742 dB, 7.39, 4.83 and 10.46 %, and
+1000, 1000 and 2.42 us, so the gain row now catches the shorted cascodes at fast
+alone, and the output conductance row at all three corners.
 
 At slow the shorted cascodes lower the gain at odd a by less than the row allows,
 because the slow pair's own output conductance is lower. At fast, 85 C, the bias

@@ -164,7 +164,7 @@ signoff/crossings.toml``.
      - Both loops are read by double injection (Middlebrook) at their breaks.
      - stability rows; test cases ``stability_cm_low``, ``stability_cm_high`` and
        ``stability_no_crossing`` on a stand-in with a second pole behind each break
-     - met, 82.8 to 105.3 degrees (cm) and 71.0 to 71.1 (dm), extracted
+     - met, 84.0 to 111.5 degrees (cm) and 71.9 to 73.0 (dm), extracted
    * - 12
      - The stability bench assembled its own core from the schematic, so it would
        never see the extracted netlist.
@@ -184,7 +184,7 @@ signoff/crossings.toml``.
        level within 30 % of the design value for its code.
      - startup row; flat stand-in ``stand_in_startup.sp`` and its cases, among them
        ``startup_high_bias`` and ``startup_far_bias`` for the range
-     - met, 1.77 to 2.89 us, extracted
+     - met, 1.72 to 2.81 us, extracted
    * - 14
      - Start-up was timed only at 7/1 and 7/7. At slow the 1/1 common mode sat 17.8 mV
        off vocm in the function bench's first window.
@@ -206,7 +206,7 @@ signoff/crossings.toml``.
        settling time to 15 mV after each step.
      - function bench, figure cm_settle_us and the project row cm_step_settling
        (at most 1 us after a code step)
-     - met, 0.37 to 0.64 us, extracted, and up to 0.86 us at the crossings
+     - met, 0.45 to 0.61 us, extracted, and 0.29 to 0.64 us at the crossings
    * - 16
      - At ss and ff, 85 C, 1.08 V the pair and cascode lacked about 0.1 V of room, and
        the gain at 7/1 was -0.51 and -0.81 dB.
@@ -214,7 +214,7 @@ signoff/crossings.toml``.
      - Short-channel pair, wider cascode and tails, replica tail at its own VDS, and a
        canceller whose strength follows Gmu over temperature.
      - crossing rows of ``signoff/crossings.toml`` in CI; unit bench at every corner
-     - met, -0.40 to +0.28 dB
+     - met, -0.33 to +0.38 dB
 
 4. Review of the drawn core, the model and the release
 ======================================================
@@ -277,7 +277,7 @@ signoff/crossings.toml`` of this revision unless it names another run.
        2.14).
      - project row ``im3_mismatch`` (30 samples at slow, every sample at most -40
        dBc); IM3 row at the crossings
-     - met, -47.9 to -44.1 dBc over the 30 samples; -45.3 to -49.4 dBc at the crossings
+     - met, -47.8 to -43.5 dBc over the 30 samples; -45.3 to -49.4 dBc at the crossings
    * - 19
      - The linear range ended just past the IM3 test level. No full scale was stated,
        and at 1/7 the output is limited by G1 whatever the input.
@@ -287,7 +287,7 @@ signoff/crossings.toml`` of this revision unless it names another run.
        with the tail current (section 2.14), but full scale times the 7/1 bandwidth
        is bounded by the tail current over the output capacitance (section 2.15).
      - project row ``full_scale`` (at least 280 mVpp at 7/1 and 1/1, every corner)
-     - missed, 244 mVpp at slow and 245 to 301 mVpp at the crossings; in signoff/pending
+     - missed, 242 mVpp at slow and 236 to 279 mVpp at the crossings; in signoff/pending
    * - 20
      - vdd and vss were Metal4 buses 0.6 um wide and 520 to 585 um long, fed from one
        end, with one via3 a unit. By hand vss rose 4 to 26 mV along the row at 7/7,
@@ -317,7 +317,7 @@ signoff/crossings.toml`` of this revision unless it names another run.
        +-100 mV aimed at are not reached on a 1.08 V supply.
      - project row ``common_mode_window`` from ``bench/window.sp``, which sets vocm
        and the input common mode at each edge itself
-     - met, -0.48 to +0.25 dB at every corner
+     - met, -0.40 to +0.39 dB at every corner
    * - 24
      - Past full scale the gain expanded and the output ran rail to rail at 7/1 and
        1/1.
@@ -331,4 +331,89 @@ signoff/crossings.toml`` of this revision unless it names another run.
      - project rows ``overload_recovery`` (within 0.1 dB 1 us after a burst of 3 times
        the full-scale input at 7/1) and ``overload_swing_low``,
        ``overload_swing_high``
-     - met, outputs 0.259 V to vdd - 0.144 V, gain back within 0.004 dB
+     - met, outputs 0.259 V to vdd - 0.133 V, gain back within 0.001 dB
+
+5. Review of the two-row core, the drawn bias and the windows
+=============================================================
+
+After the two-row core and the drawn bias were signed off, a reviewer who had no part
+in the design read the unit, core and bias netlists, the layout scripts, the window,
+full-scale and overload benches, the model bench and the datasheet, and ran benches of
+their own on the extracted core and bias. Cases 25 to 28 are not built yet and stand
+in signoff/pending. Status is the last result on the extracted core and bias unless
+it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 25
+     - The window row moves one edge at a time. With vocm 0.71 V and the input 35 mV
+       above it, a bench of the reviewer's read -0.554 dB at ss, 85 C, 1.08 V and
+       -0.631 dB at ff, 85 C, 1.08 V.
+     - row fails inside the stated window
+     - Judge the window as a rectangle, its four corners and four edges at every
+       corner, and narrow or recentre it until all eight hold.
+     - the window row with eight edges
+     - not built; on the present unit the schematic scratch deck of design notes 2.20
+       reads -0.584 dB at ss, -40 C, 1.08 V with bcs passives, vocm 0.67 V and the
+       input 35 mV below it
+   * - 26
+     - Full scale is stated for the nominal part. THD at 7/1, 1 MHz and 200 mVpp
+       reached -33.6 dB over 30 mismatch samples at slow, mostly second order from
+       G1's offset current in the one G2 unit.
+     - a part in ten misses its stated full scale
+     - THD at the test level judged over mismatch at slow, HD2 and HD3 printed apart,
+       median and worst in the datasheet.
+     - a project row on THD at 7/1 over 30 samples at slow
+     - not built
+   * - 27
+     - The overload bench drives three times full scale at the input, a quarter of
+       G1's range. Driven harder, the outputs reach 0.064 V at slow, below the 0.15
+       V that the datasheet states for any overload.
+     - datasheet wrong
+     - Overload at ten times full scale and with a hard step to both input rails, at
+       7/1 and 7/7 at every corner; state the swing that results.
+     - the overload rows at the larger drives
+     - not built
+   * - 28
+     - The amplifier has never been drawn as one cell. The loop joins and the bias
+       lines exist only in netlist/bobpga.sp, and no LEF is given.
+     - IP not deliverable as a block
+     - A drawn top cell with the loop joins, bias lines and pins, checked by LVS
+       against netlist/bobpga.sp and extracted as one, and its LEF.
+     - DRC, LVS and a bandwidth row on the drawn top
+     - not built
+   * - 29
+     - The datasheet's model table gave the figures of an earlier run.
+     - datasheet figure without its run
+     - Every datasheet figure is regenerated from the run that it names.
+     - ``make datasheet`` and the tables from ``signoff run`` in ``.ci/run``
+     - met on this revision
+
+6. Later findings
+=================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 30
+     - 7/1 gain -0.549 dB at ss bcs, 85 C, 1.08 V, +0.516 dB at ff wcs, -40 C,
+       1.32 V.
+     - row fails
+     - Wider injectors, longer canceller tail, XMP2 26u (Design notes, section 2.20).
+     - crossing rows
+     - met, -0.329 to +0.375 dB

@@ -47,36 +47,33 @@ full-scale row, which stands in signoff/pending.
 
 | Row | Limit | tt | slow | fast | Status |
 |-----|-------|----|------|------|--------|
-| function, gain error through power-up and code changes (dB) | +-0.5 | 0.189 | 0.153 | 0.099 | met |
-| gain error, 49 code pairs, from two operating points each (dB) | +-0.5 | 0.149 | 0.098 | 0.054 | met |
+| function, gain error through power-up and code changes (dB) | +-0.5 | 0.107 | 0.202 | -0.053 | met |
+| gain error, 49 code pairs, from two operating points each (dB) | +-0.5 | 0.068 | 0.142 | -0.083 | met |
 | gain sigma under mismatch, worst code pair, 30 samples (dB) | 0.133 | | 0.076 | | met |
-| bandwidth at 7/1 (MHz) | >= 20 | 27.4 | 29.6 | 23.9 | met |
-| IM3 at 7/1, 9 and 11 MHz, 200 mVpp (dBc) | <= -40 | -47.9 | -46.9 | -46.9 | met |
-| IM3, stretch (dBc) | <= -46 | -47.9 | -46.9 | -46.9 | met |
-| input noise at 1 MHz, 7/1 (nV/rtHz) | <= 30 | 10.4 | 9.7 | 10.7 | met |
-| offset sigma at 7/1, 30 samples (mV) | <= 4 | 2.37 | 2.36 | 2.37 | met |
-| power at 7/7 (mW) | <= 1.1 | 1.071 | | | met |
-| common-mode loop phase margin (deg) | >= 45 | 100.6 | 105.8 | 84.6 | met |
-| G2 loop phase margin (deg) | >= 45 | 72.3 | 71.9 | 72.8 | met |
-| start-up after supply ramp and pd release (us) | <= 5 | 2.29 | 3.77 | 1.74 | met |
-| model against transistors, 49 code pairs (dB) | +-0.2 | -0.0017 | -0.0002 | -0.0011 | met |
-| common-mode settling after a code step, project row (us) | <= 1 | 0.55 | 0.68 | 0.52 | met |
-| output conductance with the code-1 G2 load, project row (%) | <= 2 | 1.65 | 1.15 | 0.58 | met |
-| IM3 at slow, every one of 30 mismatch samples, project row (dBc) | <= -40 | | -44.1 | | met |
-| full scale at -40 dB THD, 1 MHz, lower of 7/1 and 1/1, project row (mVpp) | >= 280 | 252 | 244 | 287 | missed, pending |
-| gain 1 us after a 3x full-scale overload, project row (dB) | +-0.1 | -0.0004 | -0.0015 | 0.0000 | met |
-| gain at the edges of the vocm window and input range, project row (dB) | +-0.5 | 0.173 | 0.156 | 0.066 | met |
+| bandwidth at 7/1 (MHz) | >= 20 | 27.5 | 29.3 | 24.2 | met |
+| IM3 at 7/1, 9 and 11 MHz, 200 mVpp (dBc) | <= -40 | -47.9 | -46.8 | -46.9 | met |
+| IM3, stretch (dBc) | <= -46 | -47.9 | -46.8 | -46.9 | met |
+| input noise at 1 MHz, 7/1 (nV/rtHz) | <= 30 | 10.4 | 9.8 | 10.7 | met |
+| offset sigma at 7/1, 30 samples (mV) | <= 4 | 2.06 | 2.06 | 2.05 | met |
+| power at 7/7 (mW) | <= 1.1 | 1.072 | | | met |
+| common-mode loop phase margin (deg) | >= 45 | 100.0 | 111.5 | 84.0 | met |
+| G2 loop phase margin (deg) | >= 45 | 72.4 | 71.9 | 73.0 | met |
+| start-up after supply ramp and pd release (us) | <= 5 | 1.72 | 2.81 | 1.74 | met |
+| model against transistors, 49 code pairs (dB) | +-0.2 | -0.0017 | 0.0002 | -0.0012 | met |
+| common-mode settling after a code step, project row (us) | <= 1 | 0.51 | 0.61 | 0.45 | met |
+| output conductance with the code-1 G2 load, project row (%) | <= 2 | 0.74 | 1.66 | 1.00 | met |
+| IM3 at slow, every one of 30 mismatch samples, project row (dBc) | <= -40 | | -43.5 | | met |
+| full scale at -40 dB THD, 1 MHz, lower of 7/1 and 1/1, project row (mVpp) | >= 280 | 252 | 242 | 285 | missed, pending |
+| gain 1 us after a 3x full-scale overload, project row (dB) | +-0.1 | -0.0003 | -0.0007 | 0.0000 | met |
+| gain at the edges of the vocm window and input range, project row (dB) | +-0.5 | 0.091 | 0.187 | -0.128 | met |
 
-The stretch row of IM3 is met at tt, slow and fast (-46.9 dBc worst) and missed only at
+The stretch row of IM3 is met at tt, slow and fast (-46.8 dBc worst) and missed only at
 ff, 85 C, 1.32 V with wcs resistors (-45.3 dBc). `signoff run signoff/core.toml`
 ended SIGNOFF PASS (DRC, LVS, the drawn core's bandwidth and the layout fault), as did
 `signoff run signoff/bias.toml` (DRC, LVS and the current of a unit tail on the drawn
 bias, 28.6 uA at tt), and `signoff run signoff/crossings.toml` met every row at the
-five crossing corners except full scale (245 to 301 mVpp). With the core and the
-bias extracted with wire resistance (`make rc`, outside CI) every row of the gain,
-bandwidth and function benches holds at tt, fast and ff with wcs resistors, the
-gain error moving by at most 0.012 dB and the bandwidth by at most 1.7 % (Design
-notes, section 2.19).
+nine crossing corners except full scale (236 to 279 mVpp). The gain at 7/1 lies within
+-0.329 to +0.375 dB over the three corners and the nine crossings.
 
 ## 3. Use
 
