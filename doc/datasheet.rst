@@ -69,15 +69,16 @@ vdd, vss    supply     supply and ground
 3. Operating conditions
 =======================
 
-Every figure of this datasheet holds under the conditions of the following table.
+The amplifier is specified under the conditions of the following table, and each
+figure names the corners at which it was run.
 
 ===========================  ================================================
 Condition                    Value
 ===========================  ================================================
 supply vdd                   1.08 to 1.32 V
 temperature                  -40 to 85 C
-vocm                         0.69 V, 0.67 to 0.71 V at every corner
-input common mode            within 35 mV of vocm
+vocm                         0.69 V, 0.67 to 0.71 V
+input common mode            within 35 mV of vocm, and not below 0.655 V
 differential output          full scale at each code, table of section 4.3
 signal source                200 ohm per side
 load                         1 pF per side (ADC input)
@@ -85,10 +86,20 @@ code and pd drive            CMOS levels through 1 kohm
 ===========================  ================================================
 
 The vocm window and the input common-mode range are those where the gain at 7/1
-stays within 0.5 dB of 20log(7) at every corner that the supply and temperature
-ranges allow, from ``bench/window.sp`` (Design notes, section 2.16). At 85 C and 1.08 V
-the gain falls as vocm or the input common mode rises, and with fast resistors the
-tails leave saturation as the input common mode falls.
+stays within 0.5 dB of 20log(7) with vocm and the input common mode at their edges
+together, at tt, slow, fast and the nine crossings of section 4.1. The window row of
+the sign-off (``bench/window.sp``) moves one edge at a time, vocm to 0.67 and 0.71 V
+with the input at vocm and the input 35 mV either side of vocm at 0.69 V, and reads
+-0.400 to +0.393 dB at those twelve corners. The same bench with both edges moved at
+once (``signoff sim`` of the window bench at the twelve corners, on copies of the
+project whose window deck keeps the input offset while it moves vocm, on the extracted
+core and bias of this revision) reads -0.470 to +0.426 dB with vocm at 0.71 V and the input 35 mV either side of it,
+or with vocm at 0.67 V and the input 35 mV above it, and -0.271 to +0.339 dB with vocm
+at 0.67 V and the input at 0.655 V. With vocm at 0.67 V and the input 35 mV below it,
+at 0.635 V, the gain reads -0.584 dB at ss, -40 C, 1.08 V with bcs passives, where the
+tails leave saturation, so the input common mode must not fall below 0.655 V. At 85 C
+and 1.08 V the gain falls as vocm or the input common mode rises (Design notes,
+section 2.16).
 
 4. Electrical characteristics
 =============================
@@ -119,9 +130,12 @@ power at 7/7, tt only                        <= 1.1           1.072             
 common-mode loop phase margin                >= 45   84.0     100.0    111.5    deg
 G2 loop phase margin                         >= 45   71.9     72.4     73.0     deg
 start-up after supply ramp and pd release    <= 5    1.72     1.72     2.81     us
-common-mode settling after a code step       <= 1    0.45     0.51     0.61     us
+common-mode settling to within 15 mV of      <= 1    0.45     0.51     0.61     us
+vocm after a code step
 model against transistors, 49 pairs          +-0.2   -0.0017  -0.0017  0.0002   dB
-output conductance, code-1 G2 load           <= 2    0.74     0.74     1.66     % of gm
+output conductance, code-1 G2 load; met at   <= 2    0.74     0.74     1.66     % of gm
+tt, slow and fast, fails at 85 C and 1.08 V
+and at -40 C and 1.32 V
 IM3 at 7/1 over 30 mismatch samples, slow    <= -40  -47.8             -43.5    dBc
 ===========================================  ======  =======  =======  =======  =======
 
@@ -134,6 +148,12 @@ samples at each of the 49 code pairs. The worst sigma is 0.076 dB, against 0.133
 corners. The common-mode settling and
 the output conductance are rows of the project: the ADC samples within 1 us of a gain
 change, and an output conductance of 2 % of the load's gm moves the gain by 0.17 dB.
+The output conductance row is held at tt, slow and fast. The model bench at the nine
+crossings (``signoff sim`` on a copy of ``crossings/bobpga.toml`` with the model bench
+added) reads 0.75 to 1.09 % at ff, -40 C, 1.08 V, at ss, -40 C, 1.08 V with bcs
+passives and at ff, 85 C, 1.32 V with wcs passives, 2.57 to 3.87 % at 85 C and 1.08
+V, and 3.57 to 4.25 % at -40 C and 1.32 V. The gain row, which holds at every corner,
+includes this conductance.
 
 The next table gives the same rows at the nine corners where supply, temperature and
 process cross: ss and ff at 85 C and 1.08 V, ff at -40 C and 1.08 V, ss at -40 C and
@@ -220,7 +240,7 @@ lowest output (at least 0.15)       0.403    0.273    0.481    0.259 to 0.480   
 vdd less highest output (at least   0.177    0.133    0.261    0.134 to 0.222   V
 0.1)
 gain error 1 us after the burst     -0.0003  -0.0007  0.0000   -0.0007 to       dB
-(within 0.1)                                                 0.0000
+(within 0.1)                                                   0.0000
 ==================================  =======  =======  =======  ===============  ====
 
 Under overload each output therefore stays between 0.15 V and vdd - 0.1 V.

@@ -25,7 +25,8 @@ and six idle G2 units, without wiring.
 The window of this bench is set by saturation margins alone. vocm and the window
 that the datasheet states come from the gain at 7/1 on the extracted core instead
 (section 2.16): vocm is 0.69 V in ``bench/vocm.inc``, and the window is 0.67 to 0.71 V
-with the input common mode within 35 mV of vocm.
+with the input common mode within 35 mV of vocm and not below 0.655 V (datasheet,
+section 3).
 
 2. Design failures
 ==================
@@ -556,11 +557,14 @@ At 85 C and 1.08 V the gain falls by about 9 dB/V of vocm, because the loads, wh
 now carry 20 uA, run out of room under the supply, and by about 4 dB/V of input common
 mode above vocm, because G1's pair and cascode share the room that the input takes
 from them. With the tails at bcs resistors (34.6 uA) the gain falls as the input
-common mode drops, because the tails leave saturation. vocm is therefore 0.69 V, and
-the datasheet states a window of 0.67 to 0.71 V with the input within 35 mV of vocm,
-which the window bench holds within 0.5 dB at every corner (section 4). The
-+-50 mV window and +-100 mV input range that were aimed at are not reached with this
-stack on a 1.08 V supply.
+common mode drops, because the tails leave saturation. vocm is therefore 0.69 V. The
+window bench moves one edge at a time and holds 0.5 dB at every corner with vocm at
+0.67 and 0.71 V and the input within 35 mV of vocm (section 4). With both edges moved
+at once on the unit of section 2.20, the input 35 mV below a vocm of 0.67 V reads
+-0.584 dB at ss, -40 C, 1.08 V with bcs passives, so the datasheet also bounds the
+input common mode at 0.655 V, where the same corner reads -0.050 dB (datasheet,
+section 3). The +-50 mV window and +-100 mV input range that were aimed at are not
+reached with this stack on a 1.08 V supply.
 
 2.17 Start-up bench on the new unit
 -----------------------------------

@@ -361,9 +361,9 @@ it names another run.
      - Judge the window as a rectangle, its four corners and four edges at every
        corner, and narrow or recentre it until all eight hold.
      - the window row with eight edges
-     - not built; on the present unit the schematic scratch deck of design notes 2.20
-       reads -0.584 dB at ss, -40 C, 1.08 V with bcs passives, vocm 0.67 V and the
-       input 35 mV below it
+     - not built in CI; both edges at once on this revision read -0.584 dB at ss,
+       -40 C, 1.08 V with bcs passives, vocm 0.67 V and the input 35 mV below it, so
+       the datasheet bounds the input at 0.655 V
    * - 26
      - Full scale is stated for the nominal part. THD at 7/1, 1 MHz and 200 mVpp
        reached -33.6 dB over 30 mismatch samples at slow, mostly second order from
@@ -417,3 +417,10 @@ it names another run.
      - Wider injectors, longer canceller tail, XMP2 26u (Design notes, section 2.20).
      - crossing rows
      - met, -0.329 to +0.375 dB
+   * - 31
+     - The datasheet stated its window, the output conductance row and every figure
+       at every corner, beyond what was run.
+     - datasheet wrong
+     - Window bounded from both-edge runs, conductance and scope stated.
+     - datasheet, sections 3 and 4.1
+     - stated
