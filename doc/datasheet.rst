@@ -439,10 +439,11 @@ bench's arithmetic and decks against a linear stand-in. ``make crossings`` runs 
 bench at the crossing corners outside CI (Design notes, section 4).
 
 signoff/pending lists what is open. The full-scale row (at least 280 mVpp at 7/1
-and 1/1) is missed at most corners, with its best figures there, and the review
-cases on the model (Design notes and design review) are not built yet. With the core
-and the bias extracted with wire resistance (``make rc``, outside CI) every row of
-the gain, bandwidth and function benches holds at tt, fast and ff with wcs
-resistors (Design notes, section 2.19). Every row of the specification is met at every corner
+and 1/1) is missed at most corners, with its best figures there, and review cases 19
+(the model's part), 21, 22 and 25 to 28 are not built yet. With the core and the bias
+extracted with wire resistance (``make rc``, outside CI) every row of the gain,
+bandwidth and function benches that ran holds at tt, fast and ff with wcs resistors,
+but the gain bench at fast did not finish in 90 minutes, so that record ends FAIL
+(Design notes, section 2.19). Every row of the specification is met at every corner
 that it names. The stretch row of IM3 (-46 dBc) is met at tt, slow and fast and missed
 at ff with wcs resistors, and gates nothing.

@@ -738,29 +738,40 @@ against 24.0 and 20.46 MHz on the one-row core.
 resistors twice on the same GDS files: once as signed off, with capacitance only,
 and once on copies of the configurations in which the core and the bias are
 extracted with wire resistance (9361 resistors in the core) and signoff's time-outs
-are three times longer. Its record (``build/rc/record.txt``, written by
-``tools/rc_record.py``) on this revision is in the following table. It took 43.4
-minutes and 130 CPU-minutes with three runs at once, the function bench with
-resistance 32 to 45 minutes of it. Every row holds with wire resistance, the worst
-gain error moves by 0.012 dB (at most 0.05 allowed) and the bandwidth by 1.7 % (at
-most 5 %), and the record ends PASS. The function bench prints t_out once for each
-window whose common mode crosses 15 mV, 8 times with capacitance only at tt and 9
-times with resistance, so those values are listed apart and not paired.
+are three times longer. On the core of this section and the unit of section 2.18
+every row held with wire resistance, the gain error moved by at most 0.012 dB and
+the bandwidth by 1.7 % (20.10 MHz at ff with wcs resistors), and the record ended
+PASS in 43.4 minutes and 130 CPU-minutes. Its record (``build/rc/record.txt``, written
+by ``tools/rc_record.py``) on the unit of section 2.20 is in the following table. The
+function bench prints t_out once for each window whose common mode crosses 15 mV, a
+different number of times with and without resistance, so those values are listed
+apart and not paired.
+
+The gain bench at fast with wire resistance gave no figure: its command had not
+finished after 90 minutes, and the record ends FAIL on it. Run again by hand in the
+same folder, its deck settled the clamped start of the first pair, 1/1, but at the
+next pair, 1/2, dynamic and true gmin stepping and source stepping all failed,
+leaving ngspice in its transient fallback. With capacitance only the same bench at
+fast takes about a minute, and with resistance the gain benches at tt and ff with
+wcs resistors finished. At fast the function bench with resistance, whose windows
+cover 7/1, 1/1, 1/7 and 7/7, reads -0.0539 dB against -0.0534 dB without. Why the
+clamped start fails at fast with resistance was not found, and the gain row at fast
+with wire resistance stands in signoff/pending.
 
 ==========================================  ==========  ========  ========  =======
 Row                                         Corner      c         rc        change
 ==========================================  ==========  ========  ========  =======
-gain error, 49 pairs (dB)                   tt          0.1487    0.1607    +0.012
-gain error, 49 pairs (dB)                   fast        0.0536    0.0646    +0.011
-gain error, 49 pairs (dB)                   ff res wcs  0.0865    0.0949    +0.008
-bandwidth at 7/1 (MHz)                      tt          27.45     26.99     -1.7 %
-bandwidth at 7/1 (MHz)                      fast        23.89     23.57     -1.4 %
-bandwidth at 7/1 (MHz)                      ff res wcs  20.36     20.10     -1.2 %
-function gain error (dB)                    tt          0.1889    0.1956    +0.007
-function gain error (dB)                    fast        0.0986    0.1049    +0.006
-function gain error (dB)                    ff res wcs  0.1334    0.1366    +0.003
-common-mode settling after a step (us)      tt          0.550     0.608     +11 %
-common-mode settling after a step (us)      fast        0.519     0.567     +9 %
+gain error, 49 pairs (dB)                   tt          0.0680    0.0755    +0.008
+gain error, 49 pairs (dB)                   fast        -0.0834   no figure
+gain error, 49 pairs (dB)                   ff res wcs  -0.0618   -0.0556   +0.006
+bandwidth at 7/1 (MHz)                      tt          27.54     27.09     -1.6 %
+bandwidth at 7/1 (MHz)                      fast        24.21     23.84     -1.6 %
+bandwidth at 7/1 (MHz)                      ff res wcs  20.60     20.33     -1.3 %
+function gain error (dB)                    tt          0.1068    0.1088    +0.002
+function gain error (dB)                    fast        -0.0534   -0.0539   -0.000
+function gain error (dB)                    ff res wcs  -0.0643   -0.0650   -0.001
+common-mode settling after a step (us)      tt          0.512     0.558     +9 %
+common-mode settling after a step (us)      fast        0.447     0.487     +9 %
 ==========================================  ==========  ========  ========  =======
 
 The same target on the one-row core, with the core alone extracted with resistance
@@ -769,8 +780,8 @@ bandwidth by up to 10.9 %, missed 20 MHz at ff with wcs resistors (18.74 MHz), a
 the output common mode had not settled after a code step (90 mV off vocm at the end
 of the run at tt).
 
-The bandwidth at ff with wcs resistors keeps only 0.5 % above its row with wire
-resistance, as it does with capacitance only (section 2.15).
+The bandwidth at ff with wcs resistors keeps 1.6 % above its row with wire
+resistance, and 3.0 % with capacitance only (section 2.15).
 
 2.20 Gain at 7/1 with the passives against the transistors at the supply and temperature ends
 ---------------------------------------------------------------------------------------------
@@ -894,7 +905,7 @@ of the specification.
   with wcs resistors only. Over 30 mismatch samples at slow IM3 is -43.5 to -47.8 dBc
   (``signoff run signoff/bobpga.toml``).
 - Full scale misses its 280 mVpp row at most corners (section 2.15), and the
-  bandwidth at ff with wcs resistors is 20.36 MHz, 1.8 % above its row (20.10 MHz
+  bandwidth at ff with wcs resistors is 20.60 MHz, 3.0 % above its row (20.33 MHz
   with wire resistance, section 2.19).
 - The gain operating points were the cost of CI, about 560 Newton iterations of gmin
   stepping at each of the 49 code pairs of every gain run (section 2.11), and two

@@ -304,8 +304,9 @@ signoff/crossings.toml`` of this revision unless it names another run.
      - ``make rc``, outside CI: gain, bandwidth and function benches at tt, fast and
        ff with wcs resistors with the core and the bias extracted with and without
        wire resistance
-     - met, every row holds with wire resistance; gain error moves by at most 0.012
-       dB, bandwidth by at most 1.7 % (20.10 MHz at ff with wcs resistors)
+     - met where run: every row that ran holds with wire resistance, gain error moves
+       by at most 0.008 dB, bandwidth by at most 1.7 % (20.33 MHz at ff with wcs
+       resistors); the gain bench at fast timed out, record FAIL
    * - 23
      - vocm = 0.78 V, inside the stated window, gave -1.08 dB at 7/1 at ff, 85 C,
        1.08 V, and the nominal 0.72 V was outside the window at ss with bcs

@@ -73,7 +73,12 @@ ended SIGNOFF PASS (DRC, LVS, the drawn core's bandwidth and the layout fault), 
 `signoff run signoff/bias.toml` (DRC, LVS and the current of a unit tail on the drawn
 bias, 28.6 uA at tt), and `signoff run signoff/crossings.toml` met every row at the
 nine crossing corners except full scale (236 to 279 mVpp). The gain at 7/1 lies within
--0.329 to +0.375 dB over the three corners and the nine crossings.
+-0.329 to +0.375 dB over the three corners and the nine crossings. With the core and
+the bias extracted with wire resistance (`make rc`, outside CI) every row of the gain,
+bandwidth and function benches that ran holds at tt, fast and ff with wcs resistors,
+the gain error moving by at most 0.008 dB and the bandwidth by at most 1.7 %, but the
+gain bench at fast found no operating point within 90 minutes, so the record ends
+FAIL (Design notes, section 2.19).
 
 ## 3. Use
 
