@@ -300,17 +300,23 @@ step at every corner.
 =========
 
 The core (both arrays and the common-mode loop) is drawn by ``layout/core.py`` and
-measures 417.3 um by 215.9 um, 90078 um2. The bias is drawn by ``layout/bias.py`` and
+measures 421.3 um by 215.9 um, 90942 um2. The bias is drawn by ``layout/bias.py`` and
 measures 156.3 um by 85.7 um, 13388 um2. Each has no DRC error and matches its
 schematic in LVS (``signoff run signoff/core.toml`` and ``signoff run
-signoff/bias.toml``). Both scripts read the devices and their sizes from the block
-netlists.
+signoff/bias.toml``). The kit's KLayout deck run on each with every table but
+density, its recommended and extra rules included (``run_drc.py --no_density``),
+finds no error either; the density rules are left to the chip's fill. Two rules
+that the deck tests more loosely than they read hold as written: the vdd and vss
+spines of the core stand 5 um apart (TM2.bR), and no part of an NMOS in the bias
+lies more than 17 um from a ptap (LU.b), measured with KLayout region operations on
+each part of N+ active (Design notes, section 6.5). Both scripts read the devices
+and their sizes from the block netlists.
 
 .. image:: layout.png
 
 The picture shows the bias (left) mirrored so that its line pins face the core, 5 um
 from the core's left edge, as ``layout/floorplan.py`` places it. vbn, vcas and vbp
-then run straight in Metal4 for 61 to 62 um from pin to pin, and ``netlist/bobpga.sp``
+then run straight in Metal4 for 63 to 64 um from pin to pin, and ``netlist/bobpga.sp``
 carries their capacitance (4 to 7 fF).
 
 The units stand in two rows of nine slots with a bus channel between them. The
@@ -326,9 +332,9 @@ code-1 units, which share the centre column.
    D B4 A4 B2 B1 A2 A4 B4 D
 
 vdd and vss are TopMetal1 straps, 4 um wide, over the tails and over the loads of
-each row, joined by TopMetal2 spines at both ends of the array. Each spine carries a
-pin, and the supply should be brought to both ends. By hand the worst drop from a
-pin to a unit's tail or load is 0.65 mV with both ends fed and 0.9 mV with one
+each row, joined by TopMetal2 spines 6 um wide at both ends of the array. Each spine
+carries a pin, and the supply should be brought to both ends. By hand the worst drop
+from a pin to a unit's tail or load is 0.66 mV with both ends fed and 0.9 mV with one
 (Design notes, section 2.19). The other pins are Metal4 buses in the channel, each
 with its pin at the left end of the bus: vbn, vcas, vbp, a0 to a2, b0 to b2, outp,
 outn, fbp, fbn, cmo, vocm and pd. The G1 inputs inp and inn run across each row and

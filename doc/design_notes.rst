@@ -692,7 +692,10 @@ would run beside the outputs through the cascode and load rows. The rails are
 TopMetal1 straps 4 um wide over the channels of the tails (vss) and of the loads and
 bleeders (vdd) of each row. Each unit rises to them through 5 (vss), 7 and 8 (vdd) via
 stacks from its Metal2 rail tracks, and TopMetal2 spines 6 um wide join the straps at
-both ends of the array, with a pin on each spine. ``layout/core.py`` reads the devices
+both ends of the array, with a pin on each spine. At each end the vdd spine stands
+3 um from the array and the vss spine 5 um beyond it: two TopMetal2 lines, one over
+5 um wide, side by side for more than 50 um need 5 um of space (TM2.bR), and the
+spines run beside each other for 54.6 um. ``layout/core.py`` reads the devices
 of the unit and the cmfb from their netlists.
 
 The drop by hand uses the kit's Magic coefficients: TopMetal1 18 and TopMetal2 11
@@ -708,11 +711,11 @@ Piece                                                       both ends   one end
 ==========================================================  ==========  ==========
 TopMetal2 spine, 6 um wide, 76 um from the pin to a strap   0.03 mV     0.06 mV
 TopVia2, 6 cuts where the strap meets the spine             0.04 mV     0.07 mV
-TopMetal1 strap, 4 um wide, 332 um, 0.40 mA spread along    0.07 mV     0.30 mV
+TopMetal1 strap, 4 um wide, 336 um, 0.40 mA spread along    0.08 mV     0.30 mV
 5 stacks of via2, via3, via4 and TopVia1 (29.2 ohm each)    0.34 mV     0.34 mV
 Metal2 rail track, at most 4 um to a stack                  0.03 mV     0.03 mV
 via1 and Metal1 stub of a tail's middle source strip        0.14 mV     0.14 mV
-sum                                                         0.65 mV     0.94 mV
+sum                                                         0.66 mV     0.94 mV
 ==========================================================  ==========  ==========
 
 The loads' side is lower (0.35 mV both ends): the load track has 8 stacks for the
@@ -1100,8 +1103,8 @@ shares the XCN row. The resistor array stands at the lower right edge, beside th
 XCP rows. It holds ten XRCTAT segments and four XRPTAT segments side by side at a
 pitch of 1.6 um, then the two XRDS segments, with a poly dummy stripe at each end and
 between the groups. Above the caps lies the reference pair, drawn as five pieces of
-two fingers (XMPTAT, XMPTAT, XMREF, XMPTAT, XMPTAT) with a dummy finger at each end,
-so that both devices share one centroid. The start-up sink XMSREF (80 um long) has a
+two fingers (XMPTAT, XMPTAT, ptap, XMREF, ptap, XMPTAT, XMPTAT) with a dummy finger at
+each end, so that both devices share one centroid. The start-up sink XMSREF (80 um long) has a
 row of its own. The top row holds the pgate mirrors with every finger 4u by 4u and
 turned the same way, XMPD and XMPF in the middle, XMPN split in two halves on either
 side, and XMPC and XMPS outside them.
@@ -1197,14 +1200,27 @@ sum                                        0.46 mV      0.41 mV
 
 Fed from both ends, the Metal4 term falls to about a quarter.
 
-6.5 Latch-up spacing of the first drawing
------------------------------------------
+6.5 Latch-up spacing
+--------------------
 
-The first drawing had taps at the ends of each row only, and the kit's deck flagged 11
-pieces of P+ active more than 20 um from an ntap (LU.a), in the middle of the XCP and
-XMLOAD pieces and of the mirror row. The taps are now as tall as their row and stand
-between every cap piece, XMLOAD is drawn as two pieces with a tap between them, and
-the mirror row has ntaps between its device groups.
+No part of a P+ active may lie more than 20 um from an ntap (LU.a), nor any part of
+an N+ active more than 20 um from a ptap (LU.b). Taps at the ends of each row alone
+leave the middle of the XCP and XMLOAD pieces, of the mirror row and of the 80 um
+XMSREF too far away, and so does one ptap for an XCN piece and XCC side by side (part
+of the 31 um XCN piece then lies 20.6 um from the nearest ptap). The taps are
+therefore as tall as their row and stand between every cap piece, XCC included;
+XMLOAD is drawn as two pieces with a tap between them; the mirror row has ntaps
+between its device groups; and the reference pair's row has a ptap on each side of
+XMREF, 9 um below the middle of XMSREF. These two ptaps keep the pair symmetric about
+its centroid, and every piece of the pair still has active 1 um away on both sides.
+
+The kit's deck tests LU.b on whole shapes: an N+ active passes when any part of it
+lies within 20 um of a tie. Each part was therefore measured apart, with KLayout
+region operations on ``build/layout/bias.gds`` (N+ active less the ties grown by a
+circle of 128 sides); the script was a one-off and is not kept. No part lies more
+than 17 um from a ptap; the farthest are the middles of the two XCN pieces and of
+XMSREF. By the same measure no part of a P+ active lies more than 20 um from an
+ntap, in the bias, the core or the two side by side (``build/layout/floorplan.gds``).
 
 6.6 Extracted bias in the amplifier
 -----------------------------------

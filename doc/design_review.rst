@@ -299,7 +299,7 @@ signoff/crossings.toml`` of this revision unless it names another run.
      - The core is redrawn in two rows around a bus channel, common-centroid in both
        directions, with TopMetal1 straps over the tails and the loads, TopMetal2
        spines at both ends and 5 to 8 via stacks a unit to each strap. The worst drop
-       by hand is 0.65 mV from both ends, 0.94 mV from one (Design notes, section
+       by hand is 0.66 mV from both ends, 0.94 mV from one (Design notes, section
        2.19).
      - ``make rc``, outside CI: gain, bandwidth and function benches at tt, fast and
        ff with wcs resistors with the core and the bias extracted with and without
@@ -425,3 +425,18 @@ it names another run.
      - Window bounded from both-edge runs, conductance and scope stated.
      - datasheet, sections 3 and 4.1
      - stated
+   * - 32
+     - In the bias, part of an XCN piece lay 20.6 um and the middle of XMSREF up to
+       24 um from a ptap (LU.b); the kit's deck tests whole shapes and passed both.
+     - layout rule
+     - A ptap between XCN and XCC and one on each side of XMREF (Design notes,
+       section 6.5).
+     - KLayout region measurement of each part, run by hand; no check in CI
+     - met, at most 17 um
+   * - 33
+     - The core's vdd and vss TopMetal2 spines, 6 um wide, stood 3 um apart over
+       54.6 um of run (TM2.bR asks 5 um); the kit's deck did not flag it.
+     - layout rule
+     - The spines stand 5 um apart (Design notes, section 2.19).
+     - the space is set in ``layout/core.py``; no check in CI
+     - met, 5 um

@@ -32,12 +32,16 @@ SPLITS = {"XMPTAT": 4, "XMPN": 2, "XCP": 5, "XCN": 2, "XMLOAD": 2}
 # Rows from the bottom, drawn left to right. DN and DP are dummy fingers as long
 # and wide as those of the reference pair and the mirrors. RES is the resistor
 # array, which hangs from the top of its row beside the two rows below. Taps are
-# as tall as their row, and no PMOS lies more than 20 um from an ntap (LU.a).
+# as tall as their row. No part of a PMOS lies more than 20 um from an ntap (LU.a),
+# nor any part of an NMOS more than 20 um from a ptap (LU.b): the 80 um XMSREF
+# takes the taps on both sides of XMREF in the row below for its middle, and
+# those taps keep the 4:1 pair symmetric, each device with active 1 um away on
+# both sides as before.
 ROWS = [
     "ntap XCP.1 ntap XCP.2 ntap XCP.3 ntap",
     "ntap XCP.4 ntap XCP.5 ntap XMLOAD.1 ntap XMLOAD.2 ntap",
-    "ptap XCN.1 ptap XCN.2 XCC ptap XMTR XMCR XMPR ptap RES",
-    "ptap DN XMPTAT.1 XMPTAT.2 XMREF XMPTAT.3 XMPTAT.4 DN ptap "
+    "ptap XCN.1 ptap XCN.2 ptap XCC ptap XMTR XMCR XMPR ptap RES",
+    "ptap DN XMPTAT.1 XMPTAT.2 ptap XMREF ptap XMPTAT.3 XMPTAT.4 DN ptap "
     "XMFOL XMN XMNC XMCD XMBSINK ptap XSWRD XSWBN XSWCS XMINVN ptap",
     "ptap XMSREF ptap",
     "ntap DP XMPC ntap XMPN.1 ntap XMPD XMPF ntap XMPN.2 ntap XMPS DP ntap "

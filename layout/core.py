@@ -149,7 +149,8 @@ RAIL_WIDTH = 0.6        # the cmfb's own rails
 CHANNEL_MARGIN = 1.5    # between the rows' edges and the first and last bus
 STRAP_WIDTH = 4.0       # TopMetal1, two rows of TopVia2 where a strap meets its spine
 SPINE_WIDTH = 6.0       # TopMetal2
-SPINE_GAP = 3.0
+SPINE_GAP = 3.0         # from the array, which has no TopMetal2
+SPINE_SPACE = 5.0       # between the vdd and vss spines: over 5 um wide and over 50 um of run (TM2.bR)
 STACKS_PER_TRACK = 8    # Metal2 to TopMetal1 under a strap
 SEGMENT_PITCH = 1.6     # resistor segments
 OUTPUT_NETS = ["outp", "outn", "inp", "inn"]  # a G2 unit's inputs are joined to the outputs
@@ -667,7 +668,7 @@ def main():
     spines = {}
     for side, edge, sign in (("left", array_left, -1), ("right", array_right, 1)):
         for order, net in enumerate(("vdd", "vss")):
-            near = edge + sign * (SPINE_GAP + order * (SPINE_WIDTH + SPINE_GAP))
+            near = edge + sign * (SPINE_GAP + order * (SPINE_WIDTH + SPINE_SPACE))
             far = near + sign * SPINE_WIDTH
             spines[side, net] = (min(near, far), max(near, far))
     for net, y in strap_ys:

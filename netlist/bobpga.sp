@@ -11,8 +11,8 @@ xbias vbn vbp vcas vocm pd vdd vss bias
 * layout/floorplan.py places the mirrored bias 5 um left of the core, so each line is
 * a straight Metal4 run of 0.2 um from pin to pin. Capacitance from the kit's Magic
 * coefficients: 60 aF/um to substrate and 49 aF/um to a neighbour 1 um away.
-cwbn  vbn  vss 7f   ; 61.1 um, beside vcas
-cwbp  vbp  vss 4f   ; 62.3 um, alone
-cwcas vcas vss 7f   ; 61.1 um, beside vbn
+cwbn  vbn  vss 7f   ; 63.1 um, beside vcas
+cwbp  vbp  vss 4f   ; 64.3 um, alone
+cwcas vcas vss 7f   ; 63.1 um, beside vbn
 
 .ends bobpga
