@@ -125,25 +125,25 @@ changes, 1 MHz (function bench)
 -3 dB bandwidth at 7/1                       >= 20   24.2     27.5     29.3     MHz
 IM3 at 7/1, 9 and 11 MHz, 200 mVpp out       <= -40  -47.9    -47.9    -46.8    dBc
 input noise at 1 MHz, 7/1                    <= 30   9.8      10.4     10.7     nV/rtHz
-offset sigma at 7/1, 30 samples              <= 4    2.05     2.06     2.06     mV
+offset sigma at 7/1, 30 samples              <= 4    2.59     2.61     2.62     mV
 power at 7/7, tt only                        <= 1.1           1.072             mW
 common-mode loop phase margin                >= 45   84.0     100.0    111.5    deg
 G2 loop phase margin                         >= 45   71.9     72.4     73.0     deg
-start-up after supply ramp and pd release    <= 5    1.72     1.72     2.81     us
+start-up after supply ramp and pd release    <= 5    1.72     1.72     2.28     us
 common-mode settling to within 15 mV of      <= 1    0.45     0.51     0.61     us
 vocm after a code step
 model against transistors, 49 pairs          +-0.2   -0.0017  -0.0017  0.0002   dB
 output conductance, code-1 G2 load; met at   <= 2    0.74     0.74     1.66     % of gm
 tt, slow and fast, fails at 85 C and 1.08 V
 and at -40 C and 1.32 V
-IM3 at 7/1 over 30 mismatch samples, slow    <= -40  -47.8             -43.5    dBc
+IM3 at 7/1 over 30 mismatch samples, slow    <= -40  -47.7             -43.4    dBc
 ===========================================  ======  =======  =======  =======  =======
 
 The gain is the slope of the differential output between two operating points, the
 input 0.25 mV times b / a either side of vocm at the output. It is the DC gain, and
 within 0.0002 dB of the gain at 100 kHz at every code pair (design notes, section
 2.18). The gain spread under mismatch is held at slow, as the specification sets it, over 30
-samples at each of the 49 code pairs. The worst sigma is 0.076 dB, against 0.133 dB
+samples at each of the 49 code pairs. The worst sigma is 0.073 dB, against 0.133 dB
 (a 3-sigma spread of 0.4 dB). The stretch row of IM3, -46 dBc, is met at the three
 corners. The common-mode settling and
 the output conductance are rows of the project: the ADC samples within 1 us of a gain
@@ -448,8 +448,7 @@ signoff/pending lists what is open. The full-scale row (at least 280 mVpp at 7/1
 and 1/1) is missed at most corners, with its best figures there, and review cases 19
 (the model's part), 21, 22 and 25 to 28 are not built yet. With the core and the bias
 extracted with wire resistance (``make rc``, outside CI) every row of the gain,
-bandwidth and function benches that ran holds at tt, fast and ff with wcs resistors,
-but the gain bench at fast did not finish in 90 minutes, so that record ends FAIL
-(Design notes, section 2.19). Every row of the specification is met at every corner
+bandwidth and function benches holds at tt, fast and ff with wcs resistors, and that
+record ends PASS (Design notes, section 2.19). Every row of the specification is met at every corner
 that it names. The stretch row of IM3 (-46 dBc) is met at tt, slow and fast and missed
 at ff with wcs resistors, and gates nothing.

@@ -182,12 +182,12 @@ The shorter pair also raised Gmu by about 15 %, so the bandwidth at ff with wcs
 resistors is 21.9 MHz on the schematic. The pair's area fell from 3 to 0.78 um2, so
 the offset sigma at 7/1 rose from 1.33 to 2.31 mV at tt (``signoff sim
 signoff/bobpga.toml offset --corner tt``, 30 samples), against the 4 mV of the
-specification. On the extracted core as it now stands it is 2.39 to 2.40 mV, and the
-worst gain sigma at slow is 0.094 dB at 1/1 over the 49 code pairs (``signoff run
-signoff/bobpga.toml``, 30 samples), against 0.133 dB. A redraw renumbers the extracted
-devices, so the same 30 seeds draw a new set of samples, and the offset sigma read
-2.35 mV on the first drawn core and 3.11 to 3.14 mV on the redraw of the second
-attempt of section 2.9. With the kit's threshold mismatch (4.4 mV per pair device of
+specification. On the extracted core and bias as they now stand it is 2.59 to 2.62
+mV, and the worst gain sigma at slow is 0.073 dB at 4/1 over the 49 code pairs
+(``signoff run signoff/bobpga.toml`` in ``.ci/run``, 30 samples), against 0.133 dB. A
+redraw renumbers the extracted devices, so the same 30 seeds draw a new set of
+samples: over the drawings of the core and the bias so far the offset sigma has read
+2.06 to 3.14 mV. With the kit's threshold mismatch (4.4 mV per pair device of
 0.78 um2) averaged over the seven G1 units and the G2 unit referred through 7, the
 expected sigma is about 2.7 mV, and the standard error of a 30-sample estimate is
 about 13 %.
@@ -748,24 +748,23 @@ PASS in 43.4 minutes and 130 CPU-minutes. Its record (``build/rc/record.txt``, w
 by ``tools/rc_record.py``) on the unit of section 2.20 is in the following table. The
 function bench prints t_out once for each window whose common mode crosses 15 mV, a
 different number of times with and without resistance, so those values are listed
-apart and not paired.
+apart and not paired. The record ends PASS; it took 62 minutes with three runs at a
+time, beside a clean-clone ``.ci/run`` on the same 8 cores, and its CPU time was not
+measured.
 
-The gain bench at fast with wire resistance gave no figure: its command had not
-finished after 90 minutes, and the record ends FAIL on it. Run again by hand in the
-same folder, its deck settled the clamped start of the first pair, 1/1, but at the
-next pair, 1/2, dynamic and true gmin stepping and source stepping all failed,
-leaving ngspice in its transient fallback. With capacitance only the same bench at
-fast takes about a minute, and with resistance the gain benches at tt and ff with
-wcs resistors finished. At fast the function bench with resistance, whose windows
-cover 7/1, 1/1, 1/7 and 7/7, reads -0.0539 dB against -0.0534 dB without. Why the
-clamped start fails at fast with resistance was not found, and the gain row at fast
-with wire resistance stands in signoff/pending.
+The gain bench at fast with wire resistance is fragile. On this drawing it finishes
+in about a minute, as with capacitance only. On the drawing before the latch-up taps
+of section 6.5 and the 5 um spine space of this section, which moved no signal net by
+more than 0.11 fF in the capacitance extraction, it gave no figure: the clamped start
+of the first pair, 1/1, settled, but at the next pair, 1/2, dynamic and true gmin
+stepping and source stepping all failed, leaving ngspice in its transient fallback,
+and the command had not finished after 90 minutes. Why was not found.
 
 ==========================================  ==========  ========  ========  =======
 Row                                         Corner      c         rc        change
 ==========================================  ==========  ========  ========  =======
 gain error, 49 pairs (dB)                   tt          0.0680    0.0755    +0.008
-gain error, 49 pairs (dB)                   fast        -0.0834   no figure
+gain error, 49 pairs (dB)                   fast        -0.0834   -0.0761   +0.007
 gain error, 49 pairs (dB)                   ff res wcs  -0.0618   -0.0556   +0.006
 bandwidth at 7/1 (MHz)                      tt          27.54     27.09     -1.6 %
 bandwidth at 7/1 (MHz)                      fast        24.21     23.84     -1.6 %
@@ -905,7 +904,7 @@ of the specification.
   charge on a code step.
 - IM3 at 7/1 is -46.8 to -47.9 dBc at the three sign-off corners and -45.3 to -49.4
   dBc at the crossings on the extracted core. The -46 dBc stretch row is missed at ff
-  with wcs resistors only. Over 30 mismatch samples at slow IM3 is -43.5 to -47.8 dBc
+  with wcs resistors only. Over 30 mismatch samples at slow IM3 is -43.4 to -47.7 dBc
   (``signoff run signoff/bobpga.toml``).
 - Full scale misses its 280 mVpp row at most corners (section 2.15), and the
   bandwidth at ff with wcs resistors is 20.60 MHz, 3.0 % above its row (20.33 MHz
@@ -961,11 +960,11 @@ Corner                  overload recovery  lowest output  vdd less highest
 ss, 85 C, 1.08 V, wcs   -0.0007            0.350          0.183
 ff, 85 C, 1.08 V, bcs   +0.0000            0.450          0.189
 ff, -40 C, 1.08 V, bcs  -0.0004            0.387          0.134
-ss, -40 C, 1.08 V, bcs  -0.0005            0.259          0.154
+ss, -40 C, 1.08 V, bcs  -0.0004            0.259          0.154
 ff, 85 C, 1.32 V, wcs   +0.0000            0.480          0.222
 ss, 85 C, 1.08 V, bcs   -0.0001            0.356          0.202
 ff, -40 C, 1.32 V, wcs  -0.0006            0.431          0.146
-ff, -40 C, 1.32 V, bcs  -0.0005            0.437          0.164
+ff, -40 C, 1.32 V, bcs  -0.0006            0.437          0.164
 ss, -40 C, 1.32 V, wcs  -0.0005            0.315          0.165
 ======================  =================  =============  ================
 
@@ -1059,8 +1058,8 @@ caught. On the two-row core with the drawn bias, where both faults now patch wha
 drawn (the cascodes of the upper row's code-1 G1 unit, and the start-up device in
 netlist/bias.sp, which the bias's layout now draws), the clean-clone run read 0.511, -0.310 and 0.697 dB,
 7.17, 5.02 and 9.42 %, and 1000, 1000 and 2.61 us. On the unit of section 2.20 ``signoff run
-signoff/bobpga.toml`` read 0.499, 0.293 and -0.742 dB, 7.39, 4.83 and 10.46 %, and
-1000, 1000 and 2.42 us, so the gain row now catches the shorted cascodes at fast
+signoff/bobpga.toml`` in ``.ci/run`` reads 0.499, 0.293 and -0.742 dB, 7.39, 4.83 and
+10.46 %, and 1000, 1000 and 2.43 us, so the gain row now catches the shorted cascodes at fast
 alone, and the output conductance row at all three corners.
 
 At slow the shorted cascodes lower the gain at odd a by less than the row allows,
@@ -1221,6 +1220,13 @@ circle of 128 sides); the script was a one-off and is not kept. No part lies mor
 than 17 um from a ptap; the farthest are the middles of the two XCN pieces and of
 XMSREF. By the same measure no part of a P+ active lies more than 20 um from an
 ntap, in the bias, the core or the two side by side (``build/layout/floorplan.gds``).
+
+The taps move the extracted capacitance of the bias's nodes by at most 1.2 fF, yet
+the start-up after the supply ramp at slow, worst of 1/1, 7/1 and 7/7, reads 2.28 us
+with them and 2.81 us without them, each code about 0.5 us sooner (``signoff sim
+signoff/bobpga.toml startup --corner slow`` on both drawings); the settling after pd
+release stays at 1.45 to 1.78 us. The supply-ramp start-up at slow is therefore sensitive to small changes of
+the bias's wiring, within the 5 us row.
 
 6.6 Extracted bias in the amplifier
 -----------------------------------

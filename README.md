@@ -49,20 +49,20 @@ full-scale row, which stands in signoff/pending.
 |-----|-------|----|------|------|--------|
 | function, gain error through power-up and code changes (dB) | +-0.5 | 0.107 | 0.202 | -0.053 | met |
 | gain error, 49 code pairs, from two operating points each (dB) | +-0.5 | 0.068 | 0.142 | -0.083 | met |
-| gain sigma under mismatch, worst code pair, 30 samples (dB) | 0.133 | | 0.076 | | met |
+| gain sigma under mismatch, worst code pair, 30 samples (dB) | 0.133 | | 0.073 | | met |
 | bandwidth at 7/1 (MHz) | >= 20 | 27.5 | 29.3 | 24.2 | met |
 | IM3 at 7/1, 9 and 11 MHz, 200 mVpp (dBc) | <= -40 | -47.9 | -46.8 | -46.9 | met |
 | IM3, stretch (dBc) | <= -46 | -47.9 | -46.8 | -46.9 | met |
 | input noise at 1 MHz, 7/1 (nV/rtHz) | <= 30 | 10.4 | 9.8 | 10.7 | met |
-| offset sigma at 7/1, 30 samples (mV) | <= 4 | 2.06 | 2.06 | 2.05 | met |
+| offset sigma at 7/1, 30 samples (mV) | <= 4 | 2.61 | 2.62 | 2.59 | met |
 | power at 7/7 (mW) | <= 1.1 | 1.072 | | | met |
 | common-mode loop phase margin (deg) | >= 45 | 100.0 | 111.5 | 84.0 | met |
 | G2 loop phase margin (deg) | >= 45 | 72.4 | 71.9 | 73.0 | met |
-| start-up after supply ramp and pd release (us) | <= 5 | 1.72 | 2.81 | 1.74 | met |
+| start-up after supply ramp and pd release (us) | <= 5 | 1.72 | 2.28 | 1.74 | met |
 | model against transistors, 49 code pairs (dB) | +-0.2 | -0.0017 | 0.0002 | -0.0012 | met |
 | common-mode settling after a code step, project row (us) | <= 1 | 0.51 | 0.61 | 0.45 | met |
 | output conductance with the code-1 G2 load, project row (%) | <= 2 | 0.74 | 1.66 | 1.00 | met |
-| IM3 at slow, every one of 30 mismatch samples, project row (dBc) | <= -40 | | -43.5 | | met |
+| IM3 at slow, every one of 30 mismatch samples, project row (dBc) | <= -40 | | -43.4 | | met |
 | full scale at -40 dB THD, 1 MHz, lower of 7/1 and 1/1, project row (mVpp) | >= 280 | 252 | 242 | 285 | missed, pending |
 | gain 1 us after a 3x full-scale overload, project row (dB) | +-0.1 | -0.0003 | -0.0007 | 0.0000 | met |
 | gain at the edges of the vocm window and input range, project row (dB) | +-0.5 | 0.091 | 0.187 | -0.128 | met |
@@ -75,10 +75,9 @@ bias, 28.6 uA at tt), and `signoff run signoff/crossings.toml` met every row at 
 nine crossing corners except full scale (236 to 279 mVpp). The gain at 7/1 lies within
 -0.329 to +0.375 dB over the three corners and the nine crossings. With the core and
 the bias extracted with wire resistance (`make rc`, outside CI) every row of the gain,
-bandwidth and function benches that ran holds at tt, fast and ff with wcs resistors,
-the gain error moving by at most 0.008 dB and the bandwidth by at most 1.7 %, but the
-gain bench at fast found no operating point within 90 minutes, so the record ends
-FAIL (Design notes, section 2.19).
+bandwidth and function benches holds at tt, fast and ff with wcs resistors, the gain
+error moving by at most 0.008 dB and the bandwidth by at most 1.7 %, and the record
+ends PASS (Design notes, section 2.19).
 
 ## 3. Use
 
