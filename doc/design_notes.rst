@@ -914,9 +914,9 @@ of the specification.
   clean-clone runs of ``.ci/run`` took 197 and 235 CPU-minutes. The gain bench now
   starts each pair from clamps (section 2.18), and two clean-clone runs of ``.ci/run``
   on the one-row core took 138.3 and 144.5 CPU-minutes, 23.6 and 25.6 minutes on 8
-  cores. With the two-row core and the drawn bias, whose extraction every bench now
-  simulates, two clean-clone runs took 168.9 and 158.5 CPU-minutes, 26.9 and 24.8
-  minutes (README).
+  cores. With the two-row core, the drawn bias and nine crossing corners, a
+  clean-clone run alone on 8 cores took 187.5 CPU-minutes and 28.2 minutes, within
+  the 200 CPU-minutes but with 6 % to spare (README).
 - The stack margins at ff 85 C and 1.08 V and at ff with wcs resistors are 0.000 to
   0.012 V at the 50 mV peak (section 2.14), with no room left to spare, so the
   window at 85 C and 1.08 V ends 20 mV above vocm (section 2.16).

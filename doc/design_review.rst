@@ -264,9 +264,9 @@ signoff/crossings.toml`` of this revision unless it names another run.
        2.18).
      - ``tests/test_gain_bench.py`` in ``make tests``; clean-clone CI, which prints
        its CPU time
-     - met, ``.ci/run`` on two clean clones of the two-row core with the drawn bias:
-       168.9 and 158.5 CPU-minutes, 26.9 and 24.8 minutes on 8 cores, against 200
-       CPU-minutes and 30 minutes (138.3 and 144.5 CPU-minutes on the one-row core)
+     - met, ``.ci/run`` on a clean clone of the two-row core with the drawn bias and
+       nine crossing corners, alone on 8 cores: 187.5 CPU-minutes and 28.2 minutes,
+       against 200 CPU-minutes and 30 minutes
    * - 18
      - IM3 at 7/1 and slow over 30 mismatch samples read -42.7 to -36.2 dBc, 6 samples
        above -40 dBc. The one G2 unit carried the signal current and G1's offset

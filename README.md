@@ -107,17 +107,20 @@ Other jobs are:
 | `make datasheet` | the datasheet's curves at tt and doc/*.png; needs python3-matplotlib and python3-numpy from the distribution |
 
 `.ci/run` runs the tests, then the four configurations one after another on every
-core. It was run twice on clean clones of this circuit with an empty HOME, on 8
-cores, the second time on this revision, and ended with exit 0 and the same figures
-both times. The first run took 26.9 minutes of wall time and 168.9 CPU-minutes in
-all, the second 24.8 minutes and 158.5 CPU-minutes (0.4, 121.5, 1.2 and 32.3
+core. It was run twice on clean clones of this circuit and drawing with an empty
+HOME, on 8 cores, the second time on the revision before the last, whose change is
+to this paragraph and the design notes and review alone, and ended with exit 0 and
+the same verdicts and figures both times. The second run, alone on the machine, took
+28.2 minutes of wall time and 187.5 CPU-minutes in all (0.3, 125.7, 1.0 and 58.1
 CPU-minutes for signoff/bias.toml, signoff/bobpga.toml, signoff/core.toml and
-signoff/crossings.toml, the rest for `make tests` and `make layout`). On 2 cores the
-same work needs at least 85 minutes (its CPU time over two); that was not run. Two runs on the one-row core, with the bias as a schematic, took
-138.3 and 144.5 CPU-minutes with the same figures both times. Two runs on earlier
-revisions took 197 and 235 CPU-minutes, most of it in the gain bench's operating
-points; the gain bench now starts each code pair from clamps predicted by four
-reference operating points (Design notes, section 2.18).
+signoff/crossings.toml, the rest for `make tests` and `make layout`). The first ran
+beside `make rc`, whose three simulations shared the same cores, and took 41.4
+minutes and 216.5 CPU-minutes; sharing the cores slows each simulation, so its CPU
+time does not stand for CI's. On 2 cores the same work needs at least 94 minutes
+(its CPU time over two); that was not run. Two runs on earlier revisions took 197
+and 235 CPU-minutes, most of it in the gain bench's operating points; the gain bench
+now starts each code pair from clamps predicted by four reference operating points
+(Design notes, section 2.18).
 
 ## 4. Files
 
