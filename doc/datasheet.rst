@@ -306,10 +306,11 @@ schematic in LVS (``signoff run signoff/core.toml`` and ``signoff run
 signoff/bias.toml``). The kit's KLayout deck run on each with every table but
 density, its recommended and extra rules included (``run_drc.py --no_density``),
 finds no error either; the density rules are left to the chip's fill. Two rules
-that the deck tests more loosely than they read hold as written: the vdd and vss
-spines of the core stand 5 um apart (TM2.bR), and no part of an NMOS in the bias
-lies more than 17 um from a ptap (LU.b), measured with KLayout region operations on
-each part of N+ active (Design notes, section 6.5). Both scripts read the devices
+also hold as their text reads, part by part, beyond what the deck reports: the vdd
+and vss spines of the core stand 5 um apart (TM2.bR), and no part of an NMOS in the
+bias lies more than 17 um from a ptap (LU.b), measured once with KLayout region
+operations on each part of N+ active (Design notes, section 6.5); no check in CI
+repeats either. Both scripts read the devices
 and their sizes from the block netlists.
 
 .. image:: layout.png

@@ -1225,8 +1225,9 @@ The taps move the extracted capacitance of the bias's nodes by at most 1.2 fF, y
 the start-up after the supply ramp at slow, worst of 1/1, 7/1 and 7/7, reads 2.28 us
 with them and 2.81 us without them, each code about 0.5 us sooner (``signoff sim
 signoff/bobpga.toml startup --corner slow`` on both drawings); the settling after pd
-release stays at 1.45 to 1.78 us. The supply-ramp start-up at slow is therefore sensitive to small changes of
-the bias's wiring, within the 5 us row.
+release stays at 1.45 to 1.78 us. The supply-ramp start-up at slow is therefore
+sensitive to small changes of the bias's wiring, within the 5 us row; the cause was
+not looked into.
 
 6.6 Extracted bias in the amplifier
 -----------------------------------
