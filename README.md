@@ -108,8 +108,8 @@ Other jobs are:
 
 `.ci/run` runs the tests, then the four configurations one after another on every
 core. It was run twice on clean clones of this circuit and drawing with an empty
-HOME, on 8 cores, the second time on the revision before the last, whose change is
-to this paragraph and the design notes and review alone, and ended with exit 0 and
+HOME, on 8 cores, the second time on a revision after which only this README, the
+datasheet, the design notes and the design review changed, and ended with exit 0 and
 the same verdicts and figures both times. The second run, alone on the machine, took
 28.2 minutes of wall time and 187.5 CPU-minutes in all (0.3, 125.7, 1.0 and 58.1
 CPU-minutes for signoff/bias.toml, signoff/bobpga.toml, signoff/core.toml and
